@@ -14,6 +14,9 @@ IVERILOG        := iverilog -g2012 -Wall -Wno-timescale
 
 .PHONY: cosim logic-bench logic-reset
 
+# keep the default goal of the including Makefile
+CONTROLLER_SAVED_GOAL := $(.DEFAULT_GOAL)
+
 # ---------------------------------------------------------------------------
 # d_cosim library
 # ---------------------------------------------------------------------------
@@ -47,3 +50,5 @@ $(LOGIC_DIR)/controller_tb.vvp: $(LOGIC_BENCH) $(CONTROLLER_RTL)
 $(LOGIC_DIR)/controller_reset_tb.vvp: $(LOGIC_RESET) $(CONTROLLER_RTL)
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -o $@ $^
+
+.DEFAULT_GOAL := $(CONTROLLER_SAVED_GOAL)

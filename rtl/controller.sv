@@ -26,7 +26,7 @@ module controller (
     typedef enum logic [2:0] {HOLD, SEARCH, RELEASE, CONNECT, FINISHED} mode_t;
 
     function automatic logic [7:0] onehot(input logic [2:0] index);
-        return 8'd1 << index;
+        onehot = 8'd1 << index;
     endfunction
 
     // The force pins are static test inputs. They feed the output registers
@@ -138,6 +138,8 @@ module controller (
             end
 
             SEARCH: begin
+                // cmp is steady for a full period before these edges, so it
+                // needs no synchroniser
                 if (after_boundary && phase == P2)
                     ltch1_next = cmp;
 
@@ -266,8 +268,8 @@ module controller (
         else if (step)
             counter <= counter + 3'd1;
 
-    // window is stable at every rising edge, rising 0.5 us before P1 and
-    // falling 0.5 us before P3
+    // window moves only on falling edges so that the comparator, clocked by
+    // the shifted rising edge, never samples it in transition
     always_ff @(negedge clk_dem or negedge reset_n)
         if (!reset_n)
             window <= 1'b0;

@@ -478,7 +478,7 @@ module controller_tb;
         for (int i = 0; i < 8; i++)
             table_text = $sformatf("%s %6.2f", table_text, error_table[i] / 100.0);
 
-        $display("%-18s errors%s  winners%s  final %0d  search %5.1f us  %s",
+        $display("%-18s table%s  winners%s  final %0d  search %5.1f us  %s",
                  name, table_text, winners, survivor, (search_end - search_start) / 1000.0,
                  errors == 0 ? "pass" : "FAIL");
         if (errors != 0) failures++;

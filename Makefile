@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds, benches and tests of tutsen
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/tutsen.toml
+CORNER  ?= typical
+SIGNOFF := signoff
+PYTHON  ?= python3
+
+.PHONY: all netlists search published sim corners mc curve test pytest clean
+
+all: netlists cosim
+
+include rtl/controller.mk
+-include scripts/pair_mismatch.mk
+
+# ---------------------------------------------------------------------------
+# Generated netlists
+# ---------------------------------------------------------------------------
+
+netlists: cells/output.spice cells/tutsen.spice benches/harness.inc
+
+cells/output.spice: scripts/gen_output.py
+	$(PYTHON) $<
+
+cells/tutsen.spice: scripts/gen_top.py
+	$(PYTHON) $<
+
+benches/harness.inc: scripts/gen_harness.py
+	$(PYTHON) $<
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+# whole IP at one corner, each cycle's winner printed
+search: netlists cosim
+	$(SIGNOFF) sim $(CONFIG) search --corner $(CORNER)
+
+published: netlists cosim
+	$(SIGNOFF) sim $(CONFIG) published --corner $(CORNER)
+
+# every block bench at one corner
+sim: netlists cosim
+	for bench in core_loop startup comparator buffer_loop level_up p4_step; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+corners: netlists cosim
+	for corner in typical slow_cold fast_hot; do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
+
+mc: netlists cosim
+	$(SIGNOFF) sim $(CONFIG) search --corner $(CORNER) --samples 3
+
+# datasheet curve, typical corner without mismatch
+curve: netlists cosim
+	$(SIGNOFF) sim $(CONFIG) curve --corner typical
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest logic-bench logic-reset
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+curve: output voltage against temperature for the datasheet curve
+* ---------------------------------------------------------------------------
+* curve.sp  output voltage from -40 to 125 C, pair 0 forced
+* ---------------------------------------------------------------------------
+
+.param vddd=1.2
+.param tramp=1u ten=3u tread=100u
+
+.include benches/harness.inc
+
+* ---------------------------------------------------------------------------
+* Pair 0 straight, forced from the start
+* ---------------------------------------------------------------------------
+VF   force_src 0 pulse(0 {vddd} 0 5n 5n 1 2)
+VFS  fswap_src 0 0
+VFC0 fc0_src   0 0
+VFC1 fc1_src   0 0
+VFC2 fc2_src   0 0
+
+.csparam tread_s={tread}
+
+.control
+set num_threads=1
+save v(vout)
+echo "" > curve_points.txt
+foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+  option temp=$celsius
+  tran 20n $&tread_s
+  let start = tread_s - 10u
+  meas tran vout_mean avg v(vout) from=$&start to=$&tread_s
+  echo "$celsius $&vout_mean" >> curve_points.txt
+end
+.endc
+.end

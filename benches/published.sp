@@ -1,0 +1,65 @@
+published: search over the pair offsets of the Survivor paper's Table 1
+* ---------------------------------------------------------------------------
+* published.sp  search with the published pair offsets
+* ---------------------------------------------------------------------------
+* Offsets of Table 1 of "Achieving Less Than 2% 3-sigma Mismatch with Minimum
+* Channel-Length CMOS Devices" (Gupta, Rincon-Mora), as threshold shifts on
+* D2 of each pair. rotation moves pair k's offset to pair k - rotation, so 4
+* puts the -1.0 mV offset on pair 1.
+
+.param vddd=1.2
+.param tramp=1u ten=3u tend=170u
+.param rotation=0
+
+.include benches/harness.inc
+
+VF   force_src 0 0
+VFS  fswap_src 0 0
+VFC0 fc0_src   0 0
+VFC1 fc1_src   0 0
+VFC2 fc2_src   0 0
+
+.csparam tend_s={tend}
+.csparam rotation_s={rotation}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+compose table values 3.1m 4.2m 2.3m -1.5m -2.6m -1.0m 1.5m 2.8m
+let offsets = table
+let pair = 0
+dowhile pair < 8
+  let source = pair + rotation_s - 8*floor((pair + rotation_s)/8)
+  let offsets[pair] = table[source]
+  let pair = pair + 1
+end
+let shift = offsets[0]
+alter n.xdut.xbank.xd2_0.nsg13_hv_pmos delvto = $&shift
+let shift = offsets[1]
+alter n.xdut.xbank.xd2_1.nsg13_hv_pmos delvto = $&shift
+let shift = offsets[2]
+alter n.xdut.xbank.xd2_2.nsg13_hv_pmos delvto = $&shift
+let shift = offsets[3]
+alter n.xdut.xbank.xd2_3.nsg13_hv_pmos delvto = $&shift
+let shift = offsets[4]
+alter n.xdut.xbank.xd2_4.nsg13_hv_pmos delvto = $&shift
+let shift = offsets[5]
+alter n.xdut.xbank.xd2_5.nsg13_hv_pmos delvto = $&shift
+let shift = offsets[6]
+alter n.xdut.xbank.xd2_6.nsg13_hv_pmos delvto = $&shift
+let shift = offsets[7]
+alter n.xdut.xbank.xd2_7.nsg13_hv_pmos delvto = $&shift
+echo "$&offsets" > published_offsets.txt
+
+save v(done) v(window)
++ v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
++ v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)
++ v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7)
+tran 20n $&tend_s
+wrdata published_main.txt v(done) v(window)
++ v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
++ v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)
++ v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7)
+.endc
+.end

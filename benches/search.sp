@@ -1,0 +1,88 @@
+search: whole-IP search, then force-mode reads at three temperatures
+* ---------------------------------------------------------------------------
+* search.sp  survivor search and temperature error, whole IP
+* ---------------------------------------------------------------------------
+
+.param vddd=1.2
+.param tramp=1u ten=3u
+.param tforce=250u tstep=10u tend={tforce+16*tstep}
+.param thold=90u tread=160u
+
+.include benches/harness.inc
+
+* ---------------------------------------------------------------------------
+* Force sequence after the search
+* ---------------------------------------------------------------------------
+* From tforce every pair is forced for two steps, straight and then crossed,
+* so each pair's error is read in this run.
+VF   force_src 0 pulse(0 {vddd} {tforce-5u} 5n 5n 1 2)
+VFS  fswap_src 0 pulse(0 {vddd} {tforce+tstep} 5n 5n {tstep} {2*tstep})
+VFC0 fc0_src   0 pulse(0 {vddd} {tforce+2*tstep} 5n 5n {2*tstep} {4*tstep})
+VFC1 fc1_src   0 pulse(0 {vddd} {tforce+4*tstep} 5n 5n {4*tstep} {8*tstep})
+VFC2 fc2_src   0 pulse(0 {vddd} {tforce+8*tstep} 5n 5n {8*tstep} {16*tstep})
+
+.csparam vddd_level={vddd}
+.csparam ten_s={ten}
+.csparam tforce_s={tforce}
+.csparam tstep_s={tstep}
+.csparam thold_s={thold}
+.csparam tread_s={tread}
+.csparam tend_s={tend}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(done) v(window) v(xdut.xcore.ve) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
++ v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
++ v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)
++ v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7)
++ i(vdda) i(vddd)
+echo "ten $&ten_s" > search_meta.txt
+echo "tforce $&tforce_s" >> search_meta.txt
+echo "tstep $&tstep_s" >> search_meta.txt
+echo "thold $&thold_s" >> search_meta.txt
+echo "tread $&tread_s" >> search_meta.txt
+
+* search at the corner's temperature
+tran 20n $&tend_s
+let vr1 = v(xdut.xcore.e2) - v(xdut.xcore.ve)
+let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
+let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
+let idd = -i(vdda) - i(vddd)
+wrdata search_main.txt v(vout) vr1 idd v(done) v(window) vce1 vce2
++ v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
++ v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)
++ v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7)
+
+* chosen code, from the S selection just before the force sequence
+let code = 0
+let bit = 0
+let probe = tforce_s - 10u
+dowhile bit < 8
+  meas tran level find v(sel_s$&bit) at=$&probe
+  if level > vddd_level/2
+    let code = bit
+  end
+  let bit = bit + 1
+end
+
+* chosen pair until thold, then pair 0, forced at each temperature
+let high = vddd_level
+alter @vf[pulse] = [ 0 $&high 0 5n 5n 1 2 ]
+alter @vfs[pulse] = [ 0 0 0 5n 5n 1 2 ]
+let level = high*(code - 2*floor(code/2))
+alter @vfc0[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
+let level = high*(floor(code/2) - 2*floor(code/4))
+alter @vfc1[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
+let level = high*floor(code/4)
+alter @vfc2[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
+foreach other -40 27 125
+  option temp=$other
+  tran 20n $&tread_s
+  let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
+  let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
+  wrdata search_temp_$other.txt v(vout) vce1 vce2
+end
+.endc
+.end
