@@ -12,7 +12,7 @@ PYTHON  ?= python3
 all: netlists cosim
 
 include rtl/controller.mk
--include scripts/pair_mismatch.mk
+include scripts/pair_mismatch.mk
 
 # ---------------------------------------------------------------------------
 # Generated netlists

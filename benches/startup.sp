@@ -5,6 +5,7 @@ tutsen core start-up on a supply ramp
 
 .param ramp_s=1e-6
 .param settle_s=30e-6
+.param t_off={ramp_s+settle_s}
 .csparam ramp_s=ramp_s
 .csparam settle_s=settle_s
 .csparam vdd_final=vdd
@@ -13,6 +14,7 @@ tutsen core start-up on a supply ramp
 .include cells/startup.spice
 .include cells/bank.spice
 .include cells/swap.spice
+.include cells/output.spice
 
 * ---------------------------------------------------------------------------
 * Supply and enable
@@ -22,8 +24,10 @@ Vsup  supply 0 pwl(0 0 {ramp_s} {vdd})
 Rsup  supply vdda  10
 Cdec  vdda   0     10p
 Rsen  vdda   vstart 1k                 ; sense for the start-up current
-Ren   vdda   en_h  10k
-Renb  en_hb  0     10k
+Ven   ensrc  0     pwl(0 0 {ramp_s} {vdd} {t_off} {vdd} {t_off+20n} 0)
+Venb  enbsrc 0     pwl(0 0 {t_off} 0 {t_off+20n} {vdd})
+Ren   ensrc  en_h  10k                 ; en follows vdda, then disables
+Renb  enbsrc en_hb 10k
 Rhi   vdda   hi    10k
 Rlo   lo     0     10k
 
@@ -31,7 +35,7 @@ Rlo   lo     0     10k
 * Circuit under test
 * ---------------------------------------------------------------------------
 
-XMr   sc sc vdda vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; Mr stand-in
+XOUT  vdda 0 sc vg vpt output
 Xst   vstart 0 en_h en_hb sc vg ready startup
 Xcore vdda 0 en_h en_hb cl cr vg vb core
 Xsw   vdda 0 sl sr cl cr lo hi swap
@@ -55,13 +59,19 @@ Crdy  ready  0 20f                     ; level_down input, est.
 
 .control
 set num_threads=1
-let tstop = ramp_s + settle_s
+let tend = ramp_s + settle_s
+let tstop = tend + 10e-6
 let tmax = ramp_s / 200
-if tmax > 2e-6
-  let tmax = 2e-6
+if tmax < 20e-9
+  let tmax = 20e-9
+end
+* Keep the step at 100 ns or less on the slow ramp, because the npn13G2
+* model stops with "timestep too small" near 0.7 V of supply with 0.5 us.
+if tmax > 100e-9
+  let tmax = 100e-9
 end
 save v(vdda) v(vstart) v(ready) v(sc) v(vg) v(vb) v(cl) v(cr)
-+ v(xcore.c1) v(xcore.c2) v(xcore.ve) v(xcore.e2) v(xcore.vcas)
++ v(xcore.c1) v(xcore.c2) v(xcore.ve) v(xcore.e2) v(xcore.vcas) v(xst.ok) v(xst.dead)
 tran 1n $&tstop 0 $&tmax
 
 let vce1 = v(xcore.c1) - v(xcore.ve)
@@ -71,12 +81,17 @@ let vdsc = v(cr) - v(xcore.c2)
 let vsdr = v(vdda) - v(sc)
 let vsdp = v(sc) - v(vg)
 let ist  = (v(vdda) - v(vstart)) / 1k
-let tend = tstop
-let twin = tstop - 5e-6
+let twin = tend - 5e-6
 meas tran vce1_max max vce1
 meas tran vce2_max max vce2
 meas tran vr1_mean avg vr1 from=$&twin to=$&tend
 meas tran ist_mean avg ist from=$&twin to=$&tend
+meas tran ve_mean  avg v(xcore.ve) from=$&twin to=$&tend
+
+* supply at which the core current first comes within 0.2% of its final value
+let ve_low = 0.998 * ve_mean
+meas tran t_reg when v(xcore.ve)=$&ve_low rise=1
+meas tran vdda_reg find v(vdda) at=$&t_reg
 
 * ready, referred to the end of the ramp
 let vhalf = vdd_final / 2
@@ -99,6 +114,7 @@ echo "ptat_ratio = $&ratio"
 echo "vce_max_v = $&vce_max"
 echo "ready_delay_us = $&delay"
 echo "ready_vdda_v = $&vdda_ready"
+echo "regulate_vdda_v = $&vdda_reg"
 echo "istartup_ua = $&iuA"
 
 * levels at the end of the run
@@ -118,6 +134,11 @@ echo "vsd_mr_v = $&vsd_mr"
 echo "vsd_pair_v = $&vsd_d2"
 echo "vds_cascode_v = $&vds_c2"
 echo "vce_q2_v = $&vce_q2"
+
+* core current left 10 us after disable
+meas tran ve_off find v(xcore.ve) at=$&tstop
+let ve_off_mv = ve_off * 1e3
+echo "ve_off_mv = $&ve_off_mv"
 .endc
 
 .end
