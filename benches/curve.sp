@@ -4,7 +4,7 @@ curve: output voltage against temperature for the datasheet curve
 * ---------------------------------------------------------------------------
 
 .param vddd=1.2
-.param tramp=1u ten=3u tread=100u
+.param ramped=0 tramp=1u ten=3u tread=100u tclock=12u
 
 .include benches/harness.inc
 
@@ -18,14 +18,19 @@ VFC1 fc1_src   0 0
 VFC2 fc2_src   0 0
 
 .csparam tread_s={tread}
+.csparam tclock_s={tclock}
+.csparam vddd_level={vddd}
 
 .control
 set num_threads=1
 save v(vout)
+* clocks stop once force has reached the bank
+let high = vddd_level
+alter @vgate[pulse] = [ 0 $&high 0 5n 5n $&tclock_s 1 ]
 echo "" > curve_points.txt
-foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+foreach celsius -40 -15 10 27 50 75 100 125
   option temp=$celsius
-  tran 20n $&tread_s
+  tran 20n $&tread_s 0 1u
   let start = tread_s - 10u
   meas tran vout_mean avg v(vout) from=$&start to=$&tread_s
   echo "$celsius $&vout_mean" >> curve_points.txt

@@ -8,7 +8,7 @@ published: search over the pair offsets of the Survivor paper's Table 1
 * puts the -1.0 mV offset on pair 1.
 
 .param vddd=1.2
-.param tramp=1u ten=3u tend=170u
+.param ramped=0 tramp=1u ten=3u tend=170u
 .param rotation=0
 
 .include benches/harness.inc

@@ -4,9 +4,9 @@ search: whole-IP search, then force-mode reads at three temperatures
 * ---------------------------------------------------------------------------
 
 .param vddd=1.2
-.param tramp=1u ten=3u
-.param tforce=250u tstep=10u tend={tforce+16*tstep}
-.param thold=90u tread=160u
+.param ramped=0 tramp=1u ten=3u
+.param tforce=190u tstep=3u tend={tforce+16*tstep}
+.param thold=60u tread=100u tclock=12u
 
 .include benches/harness.inc
 
@@ -28,6 +28,7 @@ VFC2 fc2_src   0 pulse(0 {vddd} {tforce+8*tstep} 5n 5n {8*tstep} {16*tstep})
 .csparam thold_s={thold}
 .csparam tread_s={tread}
 .csparam tend_s={tend}
+.csparam tclock_s={tclock}
 
 .control
 set num_threads=1
@@ -45,7 +46,7 @@ echo "thold $&thold_s" >> search_meta.txt
 echo "tread $&tread_s" >> search_meta.txt
 
 * search at the corner's temperature
-tran 20n $&tend_s
+tran 20n $&tend_s 0 200n
 let vr1 = v(xdut.xcore.e2) - v(xdut.xcore.ve)
 let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
 let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
@@ -68,7 +69,10 @@ dowhile bit < 8
 end
 
 * chosen pair until thold, then pair 0, forced at each temperature
+* The clocks stop at tclock, once force has reached the bank, so these runs
+* take long steps while the core and buffer settle.
 let high = vddd_level
+alter @vgate[pulse] = [ 0 $&high 0 5n 5n $&tclock_s 1 ]
 alter @vf[pulse] = [ 0 $&high 0 5n 5n 1 2 ]
 alter @vfs[pulse] = [ 0 0 0 5n 5n 1 2 ]
 let level = high*(code - 2*floor(code/2))
@@ -79,10 +83,10 @@ let level = high*floor(code/4)
 alter @vfc2[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
 foreach other -40 27 125
   option temp=$other
-  tran 20n $&tread_s
+  tran 20n $&tread_s 0 1u
   let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
   let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
-  wrdata search_temp_$other.txt v(vout) vce1 vce2
+  wrdata search_temp_$other v(vout) vce1 vce2
 end
 .endc
 .end

@@ -190,7 +190,7 @@ module controller (
         sel_pair_next = (mode_next == CONNECT || mode_next == FINISHED) ? onehot(survivor_next) : 8'd0;
         boot_off_next = (mode_next == FINISHED);
         swap_next     = 1'b0;
-        cmp_en_next   = (mode_next != FINISHED);
+        cmp_en_next   = (mode_next == SEARCH);
         done_next     = (mode_next == FINISHED);
         code_next     = survivor_next;
 

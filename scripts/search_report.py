@@ -215,7 +215,7 @@ def search_figures(folder, corner_celsius, curve=temperature.CURVE):
     chosen, forced = [], []
     vce = [float(numpy.max(column(table, "vce1"))), float(numpy.max(column(table, "vce2")))]
     for celsius in TEMPERATURES:
-        run = load_table(folder / f"search_temp_{celsius}.txt")
+        run = load_table(folder / f"search_temp_{celsius}")
         run_vout = column(run, "vout")
         hold, read = meta["thold"], meta["tread"]
         chosen_error = temperature.read_temperature(window_mean(run["time"], run_vout, hold - 10e-6, hold), curve) - celsius

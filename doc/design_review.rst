@@ -1,0 +1,85 @@
+=====================
+tutsen design review
+=====================
+
+The plan was reviewed twice before and during the first design work, each time by reading the requirements and the plan and working concrete cases through it. The first review (DR1 to DR8) was fixed in the plan before any circuit was drawn. The second review (DR9 to DR14) was taken with the first whole-IP build, and each case was checked against the circuit as built. The table lists every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic unless a row says otherwise, and each names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A new pair's gates swing from vdda to vg at each P4, kicking about 2 pC onto vg, so the mirror turns off for about 0.4 us, and with the diode on Q1's branch the core cannot start.
+     - blocking
+     - Every gate stays on vg; a parked pair has its source on sc and its drains open; the mirror diode is on Q2's branch.
+     - Bench p4_step: the core current is back within 0.04% (0.031, 0.029 and 0.037% at typical, slow_cold and fast_hot). The vg step is 78, 64 and 79 mV, not the 15 mV planned, because the bench's stand-in tails charge from their floating level when a pair is connected. Listed as open in signoff/pending until the whole-IP search shows the real step.
+   * - DR2
+     - nf = 1.018 with tnf = 1.5e-4 per K makes ΔVbe non-PTAT, so a line through 0 K reads +5.9 C at 125 C.
+     - blocking
+     - Fixed second-order datasheet curve with three constants from the typical corner without mismatch.
+     - Bench curve (typical, no mismatch) fits the curve. The search bench reads the error against it at -40, 27 and 125 C at every corner (function_corners). The hbt wcs and bcs sweep of ΔVbe/(kT/q ln 8) alone is not run yet and stays in signoff/pending.
+   * - DR3
+     - About 550 devices over a 320 us search may cost far more CPU than assumed, so the sign-off run overruns.
+     - blocking
+     - One search per corner and seed, reads in the same run, selects held after done, clocks stopped where nothing is clocked.
+     - CPU time of one search run at each corner and of the whole sign-off run, written in the README.
+   * - DR4
+     - Latches sampling in the 1.2 V domain against shifted DEM edges cut the last DEM half-period, which leaves 0.2 to 0.4% of I of offset at 3 sigma of the load mirror.
+     - major
+     - The comparator's window, DEM, reset and latch all come from one shifted clk_dem in the vdda domain.
+     - Bench comparator with the real shifters and the load mirror offset by ±3 sigma: 4 correct at every corner, skew 0.45 to 0.48 ns.
+   * - DR5
+     - A plain inverter after the integrator trips 0.8 V from the reset level, so one sign of a 0.2% difference is decided wrong.
+     - major
+     - Auto-zeroed decision stage whose threshold is the integrator's level at reset release.
+     - Bench comparator: threshold +0.015, +0.015 and +0.030% of I, gain-stage swing 29 to 36 mV for 0.2% of I.
+   * - DR6
+     - With vddd absent every shifter output floats to vdda, so every drain joins the buses and the core cannot start; a 1 ms vdda ramp with vddd first finishes the search at 0.38 V.
+     - major
+     - Shifters rest deselected without vddd, the boot pair's line is inverted around its shifter so it rests connected, en has its own shifter, the controller waits for ready.
+     - Bench level_up: rest_ok = 1 at every corner through a 1 us ramp. Whole-IP search runs both supplies on 1 us ramps. The runs with vdda 100 us before vddd, and vddd first with vdda on a 300 us ramp, are not run yet and stay in signoff/pending.
+   * - DR7
+     - The phase generator started in P4 at en, so pairs 0 and 1 were compared before the core ran, and pair 0 was dropped untested.
+     - major
+     - The first P4 is held until ready has been high for two phase-clock periods.
+     - Row dr7_code: bench published with the offsets rotated so pair 1 holds -1.0 mV, at slow_cold, must end on code 001. Controller bench case rotated ends on 1.
+   * - DR8
+     - One wide output device at L = 10 um runs near weak inversion and gives 0.42% ratio error at 3 sigma.
+     - major
+     - Mr and Mo are eight 160/10 um devices in series each (12,800 um2), at an array W/L of 2.
+     - Row output_ratio: bench output_match, 30 samples at 27 and 125 C, 3 sigma at most 0.10% (0.084% at 27 C, typical).
+   * - DR9
+     - On a 1 ms vdda ramp with en high, ready rises when sc leaves vdda at about 2 V, and the search runs before the core and comparator can regulate, so a 3-sigma pair may be kept.
+     - major
+     - ready is the AND of a live core, a supply threshold that follows the core's own two gate drops plus a PTAT voltage, and en.
+     - Bench startup at ramp_s = 1 ms prints the vdda at which ready rises: 2.947, 2.885 and 3.100 V against the core's 0.2% drop-out at 2.633, 2.574 and 2.811 V (typical, slow_cold, fast_hot). The whole-IP search during a 1 ms ramp is not run yet and stays in signoff/pending.
+   * - DR10
+     - An inverting level_down for ready reads 1 while vdda is absent, so the controller searches a dead core and keeps pair 0.
+     - major
+     - level_down is two inverters on vddd, so 0 V from the vdda domain reads 0.
+     - Netlist level_down; the whole-IP run with vddd first and en high is not run yet and stays in signoff/pending.
+   * - DR11
+     - DEM swapping on both clock edges cancels the load mirror's error only at an exact 50% duty cycle; a 45/55 clock leaves 0.2% of I.
+     - major
+     - The DEM state is bit 0 of a position counter stepped on rising edges only, so each state lasts one clk_dem period.
+     - Bench comparator (4 correct with ±3 sigma on the load mirror). A run with a 45/55 clock is not made yet and stays in signoff/pending.
+   * - DR12
+     - window and clk_dem reach the comparator through separate shifters, so the order at the edge that ends P1 is left to delay and mismatch.
+     - major
+     - The controller changes window only on clk_dem falling edges, so it is stable at every shifted rising edge.
+     - Controller bench checks that window moves only on falling edges. A run with the shifter delays skewed both ways is not made yet and stays in signoff/pending.
+   * - DR13
+     - The temperature-error row is set on the extracted core, but the only configuration is of kind models, so wire in Q1's emitter path (100 Ohm costs about 2.9 C) is never seen.
+     - major
+     - A configuration of kind analog for the drawn core and bank, with DRC, LVS and the search bench on its extracted netlist.
+     - Not built: the core is not drawn yet. Listed in signoff/pending.
+   * - DR14
+     - No row holds the 1.2 V collector-emitter limit, and a fixed cascode bias lets Vce reach 1.3 V during a 1 us ramp.
+     - major
+     - The cascode gate bias sits on the emitter node, so it follows the bases.
+     - Rows vce_startup and vce_search: bench startup (0.31 to 0.39 V through both ramps and disable) and bench search (every npn13G2 over the whole run and the force reads).
