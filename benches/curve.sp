@@ -4,7 +4,7 @@ curve: output voltage against temperature for the datasheet curve
 * ---------------------------------------------------------------------------
 
 .param vddd=1.2
-.param ramped=0 tramp=1u ten=3u tread=100u tclock=12u
+.param ramped=0 tramp=1u ten=3u tpace=40u tread=100u tclock=12u
 
 .include benches/harness.inc
 

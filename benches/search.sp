@@ -4,7 +4,7 @@ search: whole-IP search, then force-mode reads at three temperatures
 * ---------------------------------------------------------------------------
 
 .param vddd=1.2
-.param ramped=0 tramp=1u ten=3u
+.param ramped=0 tramp=1u ten=3u tpace=40u
 .param tforce=190u tstep=3u tend={tforce+16*tstep}
 .param thold=60u tread=100u tclock=12u
 
@@ -46,7 +46,9 @@ echo "thold $&thold_s" >> search_meta.txt
 echo "tread $&tread_s" >> search_meta.txt
 
 * search at the corner's temperature
-tran 20n $&tend_s 0 200n
+* The comparator's sense node is held by capacitors alone while its inverters
+* switch, so the step is held at 5 ns through the search to avoid a stall there.
+tran 5n $&tend_s 0 5n
 let vr1 = v(xdut.xcore.e2) - v(xdut.xcore.ve)
 let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
 let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)

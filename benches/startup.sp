@@ -115,6 +115,8 @@ echo "vce_max_v = $&vce_max"
 echo "ready_delay_us = $&delay"
 echo "ready_vdda_v = $&vdda_ready"
 echo "regulate_vdda_v = $&vdda_reg"
+let ready_margin = vdda_ready - vdda_reg
+echo "ready_margin_v = $&ready_margin"
 echo "istartup_ua = $&iuA"
 
 * levels at the end of the run

@@ -4,7 +4,7 @@
 
 The controller (rtl/controller.sv) is the four-phase sequencer of the Survivor strategy, after Section II and Fig. 3 of "Achieving Less Than 2% 3-σ Mismatch with Minimum Channel-Length CMOS Devices". It runs in the 1.2 V domain on clk_dem. clk_phase is sampled on the falling edge of clk_dem, and a phase boundary is the next rising edge after the falling edge that first sees clk_phase high.
 
-After reset the controller waits in a held P4 with the comparator enabled and the window low. The search starts at the third phase boundary at which the synchronised ready is high, counting only boundaries with ready held high in between. The first comparison therefore starts 8 to 12 us after ready, plus the two-flop synchroniser. At that boundary DEC_B takes the counter (1) and DEC_A holds 0, so pairs 0 and 1 are compared first.
+After reset the controller waits in a held P4 with the comparator off and the window low. cmp_en rises with the first load of the A and B buses and falls when they are cleared. The search starts at the third phase boundary at which the synchronised ready is high, counting only boundaries with ready held high in between. The first comparison therefore starts 8 to 12 us after ready, plus the two-flop synchroniser. At that boundary DEC_B takes the counter (1) and DEC_A holds 0, so pairs 0 and 1 are compared first.
 
 In every cycle LTCH2 routes the next code to the loser's decoder at the P4 boundary, and sel_a and sel_b switch on that edge. After the seventh comparison the counter has wrapped to 0, so the next P4 boundary clears both buses instead. sel_s of the survivor follows one clk_dem period later, and one period after that the boot pair is dropped, cmp_en falls and done rises. Every output comes straight from a register, so nothing toggles after done.
 
@@ -94,3 +94,6 @@ Patched copies of the RTL, each with one planted mistake, were run against the b
 clk_phase must not change near a falling edge of clk_dem, because it is sampled there. Edges aligned with the rising edges of clk_dem are safe. force, force_code and force_swap are taken without a synchroniser and must also be steady at rising edges. A fall of ready during a search is ignored. code is not in the d_cosim vector, and inside the controller it shows the winner of the last cycle during the search.
 
 The OpenROAD flow, slack at the slow and fast corners, and the whole-IP d_cosim benches were not run here.
+
+## Comparator enabled with no pair on its tails
+cmp_en first rose at the end of reset, while no pair was on the A or B bus. The start-up bench with stand-in tails showed that unloaded tails rise to vdda and forward-bias the parked pairs' wells, which pushed vg to 1.23 V and the core current to 9.7 uA. cmp_en now follows the search state, so it rises with the first load of the buses and falls when they are cleared (`make logic-bench`, every case passes).

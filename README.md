@@ -1,0 +1,48 @@
+# tutsen
+
+tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw cell of npn13G2 devices at a 1:8 emitter ratio makes a current proportional to absolute temperature. Its PMOS mirror is the survivor of a bank of eight small sg13_hv unit pairs: at power-up a differential-difference current comparator with dynamic element matching compares the pairs two at a time, and a 1.2 V controller keeps the best-matched one (the Survivor strategy of "Achieving Less Than 2% 3-σ Mismatch with Minimum Channel-Length CMOS Devices", Section II). An output mirror copies the whole core current into an rppd resistor, and a two-stage Miller buffer drives the auxiliary ADC's 2 pF sampling capacitor. The output rises about 2.65 mV/K and is read through a fixed second-order curve, with no trim.
+
+## Block diagram
+
+```
+            vdda (3.0 to 3.6 V)
+   +-------------+-----------------+-----------------------------+
+   |             |                 |                             |
+ startup      output Mr ---- sc ---+---- comparator tails        |
+   |  ready      |                 |        |   (search only)    |
+   |             |       bank: 8 unit pairs + boot pair          |
+   |             |        S bus    A bus    B bus                |
+   |             |          |        |        |                  |
+   |           output Mo   swap    comparator (DDA, DEM, Cm)     |
+   |             |          |                 | cmp              |
+   |           Rout ---- vpt  core: npn13G2 1:8, R1, cascodes    |
+   |             |                                               |
+   |           buffer ---> vout (2 pF ADC)                       |
+   |                                                             |
+ level_down (ready, cmp)      31 x level_up (en, clk, selects, rev, swap, window, cmp_en)
+   |                                   ^
+   +------------> controller (1.2 V, vddd) -- clk_dem 1 MHz, clk_phase 250 kHz
+```
+
+## Results
+
+The table lists the locked rows with the figure of the last run that made each, all on the schematic (no block is drawn yet). The run is named by its command; `signoff/pending` lists every row that is not met, with its reason.
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the IHP SG13G2 PDK under PDK_ROOT (ihp-sg13g2), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, GNU make, Python 3 with numpy and pytest, and the sign-off command `signoff`. signoff judges the benches against the locked limits in signoff/tutsen.limits.toml. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that every failure stands on the pending list.
+
+## Use
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make search` | builds the controller's d_cosim library and runs the whole IP at the typical corner, printing each cycle's winner, the code and the figures of the search bench |
+| `make test` | runs the project's own tests: the measurement scripts (pytest), the controller's self-checking bench and its Icarus reset test |
+
+Other targets are `make sim` (every block bench at one corner, CORNER=typical by default), `make corners`, `make mc` (the search bench with three mismatch samples), `make published`, `make curve` (the datasheet curve), `make pair-mismatch` and `make npn-mismatch` (diagnostics). CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each configuration in signoff/.
+
+The datasheet is doc/datasheet.md, the design review is doc/design_review.rst, and the failures met on the way are in doc/design_notes/.

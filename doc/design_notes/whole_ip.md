@@ -1,0 +1,13 @@
+# Whole-IP benches: design failures
+
+## 1. 3 ns steps everywhere
+The first whole-IP transient (curve bench, typical) took 48 s of CPU for 5 us and kept about 325 time points per microsecond, even where nothing switched. ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are present. `.option xtrtol=7` restored larger steps in quiet stretches, but every run with it then stopped with "timestep too small" on Q1 while the core turned on (-40 C, about 9.4 us). The option was dropped. `abstol=1e-10` and `chgtol=1e-13` cut the Newton iterations by a third (15,098 against 22,812 for the first 12 us at -40 C) and ran through, so they stand in benches/harness.inc.
+
+## 2. Q1 stall during the supply ramp
+With both supplies ramped from 0 V over 1 us, runs stopped between 0.1 and 0.35 us with "timestep too small" on Q1, with and without self-heating, with larger gmin and with more iterations. A 10 Ohm and 10 pF supply source, and a ramp written in 50 steps, did not remove it at every temperature. The whole-IP benches therefore start with both supplies up and raise en at 3 us, and ramped = 1 in the harness is kept for the power-up runs of DR6, which are not run yet. The start-up bench covers 1 us and 1 ms ramps on the core, bank, swap, start-up and output blocks.
+
+## 3. Stall at the first strobe
+The search bench stopped at 36.5 us, at the first strobe of the comparator, with "timestep too small" (ngspice named Q1). The comparator's sense node is held by capacitors alone while its short-channel inverters switch, as the comparator bench had found. The search and published benches now hold the step at 5 ns, which is fewer points than the clock edges already cost.
+
+## 4. CPU time of the search
+A clocked microsecond of the whole IP costs about 1,300 Newton iterations at about 7.5 ms each (about 800 PSP devices, 5,949 equations). The clock edges cost most of the points: with the IP's clock input held low the same run took 31% fewer iterations. The force-mode reads after the search therefore stop both clocks 12 us after en through a kit AND gate in the bench, once force has reached the bank.
