@@ -28,7 +28,31 @@ tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw
 
 The table lists the locked rows with the figure of the last run that made each, all on the schematic (no block is drawn yet). The run is named by its command; `signoff/pending` lists every row that is not met, with its reason.
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/tutsen.toml` as CI ran it on a clean clone at commit a237788 (15.6 minutes of wall time and 66 minutes of CPU on 8 cores), except where the run column names another. Every figure is from the schematic.
+
+| Row | Limit | Figure | Worst corner | Run |
+|---|---|---|---|---|
+| comparator_decision | at least 4 of 4 | 4 | every corner | CI sign-off run |
+| comparator_threshold (own) | within ±0.05% of I | +0.030% | fast_hot | CI sign-off run |
+| buffer_phase_margin | at least 55 deg | 65.9 deg | fast_hot | CI sign-off run |
+| core_phase_margin | at least 45 deg | 69.5 deg | slow_cold | CI sign-off run |
+| core_startup | 0.95 to 1.05 | 1.0069 to 1.0086 | fast_hot, 1 us ramp | CI sign-off run |
+| vce_startup (own) | at most 1.2 V | 0.39 V | slow_cold, 1 us ramp | CI sign-off run |
+| startup_current (own) | at most 1 uA | 0.78 uA | fast_hot | CI sign-off run |
+| p4_core_shift (own) | at most 0.1% | 0.037% | fast_hot | CI sign-off run |
+| output_ratio (own) | at most 0.10% (3 sigma) | 0.090% | typical, 27 C | CI sign-off run, 30 samples |
+| shifter_delay (own) | at most 200 ns | 17.4 ns | slow_cold | CI sign-off run |
+| shifter_rest (own) | 1 | 1 | every corner | CI sign-off run |
+| logic_bench | 0 failures | 0 | | CI sign-off run |
+| logic_reset | 0 unknown outputs | 0 | | CI sign-off run |
+| temp_error, function_typical, function_corners, output_valid, supply_current, pair_excess, vce_search | see signoff/tutsen.limits.toml | not measured in CI | | the search bench times out at its 5 minute limit in CI; see the whole-IP runs below |
+| published_code, published_order, dr7_code | code 5, winners in order, code 1 | not measured in CI | | the published bench times out in CI |
+| model_agreement, winner_distribution, flow_routing, flow_setup, flow_hold | | not built | | |
+
+### Whole-IP runs
+
+WHOLE_IP
+
 
 ## Tools
 
