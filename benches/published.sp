@@ -26,7 +26,16 @@ VFC2 fc2_src   0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-compose table values 3.1m 4.2m 2.3m -1.5m -2.6m -1.0m 1.5m 2.8m
+* compose would read "2.3m -1.5m" as one difference, so each entry is set alone
+let table = vector(8)
+let table[0] = 3.1m
+let table[1] = 4.2m
+let table[2] = 2.3m
+let table[3] = -1.5m
+let table[4] = -2.6m
+let table[5] = -1.0m
+let table[6] = 1.5m
+let table[7] = 2.8m
 let offsets = table
 let pair = 0
 dowhile pair < 8
@@ -50,7 +59,7 @@ let shift = offsets[6]
 alter n.xdut.xbank.xd2_6.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[7]
 alter n.xdut.xbank.xd2_7.nsg13_hv_pmos delvto = $&shift
-echo "$&offsets" > published_offsets.txt
+echo $&offsets > published_offsets.txt
 
 save v(done) v(window)
 + v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)

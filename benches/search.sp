@@ -5,7 +5,7 @@ search: whole-IP search, then force-mode reads at three temperatures
 
 .param vddd=1.2
 .param ramped=0 tramp=1u ten=3u tpace=40u
-.param tforce=190u tstep=3u tend={tforce+16*tstep}
+.param tforce=190u tstep=10u tend={tforce+16*tstep}
 .param thold=60u tread=100u tclock=12u
 
 .include benches/harness.inc

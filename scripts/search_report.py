@@ -235,10 +235,15 @@ def search_figures(folder, corner_celsius, curve=temperature.CURVE):
 def published_figures(folder):
     folder = Path(folder)
     table = load_table(folder / "published_main.txt")
-    offsets = [float(value) for value in (folder / "published_offsets.txt").read_text().split()] \
-        if (folder / "published_offsets.txt").is_file() else None
-    if offsets is None or len(offsets) != PAIRS:
-        raise BenchError("published_offsets.txt must hold eight offsets")
+    path = folder / "published_offsets.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        offsets = [float(value) for value in path.read_text().split()]
+    except ValueError:
+        raise BenchError(f"{path} holds something that is not a number") from None
+    if len(offsets) != PAIRS:
+        raise BenchError(f"{path} holds {len(offsets)} offsets, not {PAIRS}")
     time = table["time"]
     level = 0.6
     done_edges = rising_edges(time, column(table, "done"), level)

@@ -10,9 +10,9 @@ ZERO_CELSIUS     = 273.15           # K
 NF_NOMINAL       = 1.018            # npn13G2 emission coefficient at 27 C
 NF_TEMPCO        = 1.5e-4           # per K, as ngspice's VBIC applies it
 
-# Datasheet curve T = a0 + a1*Vout + a2*Vout^2 (C, V), fixed once from the
-# typical corner without mismatch; see the datasheet, Section 4.
-CURVE = (-273.15, 392.0, 0.0)
+# Datasheet curve T = a0 + a1*Vout + a2*Vout^2 (C, V), fitted once to the
+# curve bench at the typical corner without mismatch; see the datasheet, Section 4.
+CURVE = (-271.7479, 402.6912, -19.8984)
 
 
 def emission_coefficient(celsius):

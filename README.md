@@ -1,6 +1,6 @@
 # tutsen
 
-tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw cell of npn13G2 devices at a 1:8 emitter ratio makes a current proportional to absolute temperature. Its PMOS mirror is the survivor of a bank of eight small sg13_hv unit pairs: at power-up a differential-difference current comparator with dynamic element matching compares the pairs two at a time, and a 1.2 V controller keeps the best-matched one (the Survivor strategy of "Achieving Less Than 2% 3-σ Mismatch with Minimum Channel-Length CMOS Devices", Section II). An output mirror copies the whole core current into an rppd resistor, and a two-stage Miller buffer drives the auxiliary ADC's 2 pF sampling capacitor. The output rises about 2.65 mV/K and is read through a fixed second-order curve, with no trim.
+tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw cell of npn13G2 devices at a 1:8 emitter ratio makes a current proportional to absolute temperature. Its PMOS mirror is the survivor of a bank of eight small sg13_hv unit pairs: at power-up a differential-difference current comparator with dynamic element matching compares the pairs two at a time, and a 1.2 V controller keeps the best-matched one (the Survivor strategy of "Achieving Less Than 2% 3-σ Mismatch with Minimum Channel-Length CMOS Devices", Section II). An output mirror copies the whole core current into an rppd resistor, and a two-stage Miller buffer drives the auxiliary ADC's 2 pF sampling capacitor. The output rises about 2.69 mV/K at 27 C and is read through a fixed second-order curve, with no trim.
 
 ## Block diagram
 
@@ -51,7 +51,20 @@ The figures come from `signoff run signoff/tutsen.toml` as CI ran it on a clean 
 
 ### Whole-IP runs
 
-WHOLE_IP
+The whole-IP benches were run once each outside CI, on the schematic at the typical corner without mismatch. Their figures are not sign-off figures.
+
+| Figure | Value | Run |
+|---|---|---|
+| Search completes, done asserted | done 140.5 us after en, code 001 (the pairs are identical without mismatch) | `signoff sim signoff/tutsen.toml search --corner typical --samples 0` at commit f84d890 with 3 us force steps |
+| t_valid_us | 154 us (limit 300 us) | same run |
+| idd_ua | 49.1 uA (limit 120 uA) | same run |
+| Error against the datasheet curve, chosen pair forced | +0.006 C at -40 C, -0.001 C at 27 C; the 125 C read stopped on a Q1 stall | same run |
+| Error with pair 0 forced | +0.006 C at -40 C, -0.001 C at 27 C | same run |
+| Largest npn13G2 Vce | 0.63 V (limit 1.2 V) | same run |
+| CPU time of one search run | 37.8 min (against the 10 min budget of DR3) | same run |
+| CPU time of the whole sign-off run in CI | 66 min on 8 cores, 15.6 min of wall time, with the search and published benches stopped at 5 minutes | CI sign-off run |
+
+The pair reads of that run had not settled in their 3 us steps (doc/design_notes/whole_ip.md), so its pair errors are not used; the steps are 10 us now. The published bench's first run applied wrong offsets, because ngspice's compose read "2.3m -1.5m" as one difference; it was fixed and is being run again by hand.
 
 
 ## Tools

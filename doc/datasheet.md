@@ -33,9 +33,26 @@ With force high the controller skips the search and connects force_code, straigh
 
 ## 4. Transfer curve
 
-The temperature is read from vout by the fixed curve T = a0 + a1·Vout + a2·Vout². The constants below were fitted once to the curve bench (`signoff sim signoff/tutsen.toml curve --corner typical`, schematic, no mismatch, pair 0 forced) and are never fitted per corner or sample.
+The temperature is read from vout by the fixed curve T = a0 + a1·Vout + a2·Vout². The constants below were fitted once, by least squares, to the output of the curve bench (`signoff sim signoff/tutsen.toml curve --corner typical`, schematic, no mismatch, pair 0 forced, clocks stopped 12 us after en) and are never fitted per corner or sample. The points at -40 to 100 C come from one run of that bench, which its 20 minute limit stopped before 125 C; the 125 C point comes from a hand run of the same deck, which repeated the -40 C point to within 0.1 uV.
 
-CURVE_TABLE
+| Constant | Value |
+|---|---|
+| a0 | -271.7479 C |
+| a1 | 402.6912 C/V |
+| a2 | -19.8984 C/V2 |
+
+The table lists the points of the fit. The largest residual is 0.008 C, and the slope at 27 C is 2.69 mV/K.
+
+| Temperature | Vout |
+|---|---|
+| -40 C | 0.592882 V |
+| -15 C | 0.659026 V |
+| 10 C | 0.725669 V |
+| 27 C | 0.771269 V |
+| 50 C | 0.833322 V |
+| 75 C | 0.901230 V |
+| 100 C | 0.969600 V |
+| 125 C | 1.038535 V |
 
 ## 5. Characteristics
 

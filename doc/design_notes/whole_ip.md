@@ -11,3 +11,9 @@ The search bench stopped at 36.5 us, at the first strobe of the comparator, with
 
 ## 4. CPU time of the search
 A clocked microsecond of the whole IP costs about 1,300 Newton iterations at about 7.5 ms each (about 800 PSP devices, 5,949 equations). The clock edges cost most of the points: with the IP's clock input held low the same run took 31% fewer iterations. The force-mode reads after the search therefore stop both clocks 12 us after en through a kit AND gate in the bench, once force has reached the bank.
+
+## 5. Pair reads not settled after 3 us
+In the typical run of the search bench without mismatch (`signoff sim signoff/tutsen.toml search --corner typical --samples 0`, steps of 3 us), every pair read +0.092% except pair 0 at -0.004%, although the pairs are identical. Pair 0's straight read had 8 us to settle and the others 3 us, and V(R1) of pairs 1 to 7 read 53 uV low when straight. The force steps were set back to 10 us. That run's pair errors and pair_excess (0.088 pp) are therefore not used.
+
+## 6. Stall at 125 C in the force reads
+The same run stopped at 22 us of its 125 C read with "timestep too small" on Q1, while the core turned on after en, so its 125 C error was not measured. A hand run of the curve deck at 125 C had stopped the same way. The harness now places a breakpoint every 10 ns until tpace (40 us) through a source that drives only a resistor, which holds the step short while the core turns on and leaves it free afterwards. The hand run of the curve deck at 125 C and -40 C then ran through. The search bench has not been run again with it.
