@@ -64,7 +64,7 @@ The whole-IP benches were run once each outside CI, on the schematic at the typi
 | CPU time of one search run | 37.8 min (against the 10 min budget of DR3) | same run |
 | CPU time of the whole sign-off run in CI | 66 min on 8 cores, 15.6 min of wall time, with the search and published benches stopped at 5 minutes | CI sign-off run |
 
-The pair reads of that run had not settled in their 3 us steps (doc/design_notes/whole_ip.md), so its pair errors are not used; the steps are 10 us now. The published bench's first run applied wrong offsets, because ngspice's compose read "2.3m -1.5m" as one difference; it was fixed and is being run again by hand.
+The pair reads of that run had not settled in their 3 us steps (doc/design_notes/whole_ip.md), so its pair errors are not used; the steps are 10 us now. The published bench's first run applied wrong offsets, because ngspice's compose read "2.3m -1.5m" as one difference. After that fix a hand run of the published deck at the typical corner (the deck that `signoff sim signoff/tutsen.toml published --corner typical` writes, run without its time limit, 19.9 CPU-min) compared pairs (0, 1), (0, 2), (3, 2), (3, 4), (3, 5), (6, 5) and (7, 5). The winners of the first six cycles were 0, 2, 3, 3, 5 and 5, which is the order that the offsets give. The run stopped at 137 us, inside the seventh cycle, with "timestep too small", so code and winners_ok were not printed.
 
 
 ## Tools

@@ -17,3 +17,6 @@ In the typical run of the search bench without mismatch (`signoff sim signoff/tu
 
 ## 6. Stall at 125 C in the force reads
 The same run stopped at 22 us of its 125 C read with "timestep too small" on Q1, while the core turned on after en, so its 125 C error was not measured. A hand run of the curve deck at 125 C had stopped the same way. The harness now places a breakpoint every 10 ns until tpace (40 us) through a source that drives only a resistor, which holds the step short while the core turns on and leaves it free afterwards. The hand run of the curve deck at 125 C and -40 C then ran through. The search bench has not been run again with it.
+
+## 7. Published run stopped in the seventh cycle
+The hand run of the published deck at typical, with the 5 ns step limit, stopped at 137.0 us with "timestep too small" (ngspice named Q1 again). That is inside the seventh comparison. The first six winners (0, 2, 3, 3, 5, 5) matched the offsets. The cause is not found yet. The stalls named Q1 so far came at the core's turn-on and near comparator strobes, so the next step is to probe the comparator's sense node and Q1 together in a short run around 137 us.
