@@ -20,3 +20,11 @@ The same run stopped at 22 us of its 125 C read with "timestep too small" on Q1,
 
 ## 7. Published run stopped in the seventh cycle
 The hand run of the published deck at typical, with the 5 ns step limit, stopped at 137.0 us with "timestep too small" (ngspice named Q1 again). That is inside the seventh comparison. The first six winners (0, 2, 3, 3, 5, 5) matched the offsets. The cause is not found yet. The stalls named Q1 so far came at the core's turn-on and near comparator strobes, so the next step is to probe the comparator's sense node and Q1 together in a short run around 137 us.
+
+## 8. Bench faults met on the way
+- The published deck built its offset table with compose, which read "2.3m -1.5m" as one difference, so its first run applied wrong offsets. Each entry is now set alone, and the offsets are written without quotes so that the report can read them.
+- The search deck named its force-read files search_temp_$other.txt, which ngspice read as the variable "other.txt". The files are now named search_temp_-40 and so on.
+- The first harness did not include cells/tutsen.spice, so the top level was an unknown subcircuit. The harness now includes it.
+
+## 9. Output mirror array
+Mr and Mo were first seven-by-seven arrays of 20/10 um devices (98 devices), which cost CPU in every whole-IP step. One 140/10 um device for each of seven series positions gave 0.034% sigma over 30 samples, so 3 sigma sat at the 0.10% limit. Eight 160/10 um devices in series (12,800 um2 a side) gave 0.028% (output_match, 30 samples, typical), and CI measured 0.090% at 3 sigma.
