@@ -13,6 +13,9 @@ all: netlists cosim
 
 include rtl/controller.mk
 include scripts/pair_mismatch.mk
+include scripts/hbt_sweep.mk
+include scripts/error_split.mk
+include scripts/powerup.mk
 
 # ---------------------------------------------------------------------------
 # Generated netlists

@@ -47,9 +47,9 @@ Cya   ya     0 0.1p
 Cyb   yb     0 0.1p
 Crdy  ready  0 20f   ; level_down input, est.
 
-* The operating point can settle on the dead state at slow_cold, so it
-* starts from the live levels.
-.nodeset v(sc)=2.0 v(vg)=0.9 v(cl)=0.9 v(vb)=0.8
+* The operating point can settle on the dead state at slow_cold, or with
+* the core's start-up hold still on, so it starts from the live levels.
+.nodeset v(sc)=2.0 v(vg)=0.9 v(cl)=0.9 v(vb)=0.8 v(xcore.live)=2.0 v(xcore.hold)=0
 
 * ---------------------------------------------------------------------------
 * Injection into the bases

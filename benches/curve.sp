@@ -4,7 +4,8 @@ curve: output voltage against temperature for the datasheet curve
 * ---------------------------------------------------------------------------
 
 .param vddd=1.2
-.param ramped=0 tramp=1u ten=3u tpace=40u tread=100u tclock=12u
+.param ramped=0 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u tread=100u
+.param tgate={ten+5u} tburst=1 wburst=1u pburst=2
 
 .include benches/harness.inc
 
@@ -18,19 +19,15 @@ VFC1 fc1_src   0 0
 VFC2 fc2_src   0 0
 
 .csparam tread_s={tread}
-.csparam tclock_s={tclock}
 .csparam vddd_level={vddd}
 
 .control
 set num_threads=1
 save v(vout)
-* clocks stop once force has reached the bank
-let high = vddd_level
-alter @vgate[pulse] = [ 0 $&high 0 5n 5n $&tclock_s 1 ]
 echo "" > curve_points.txt
 foreach celsius -40 -15 10 27 50 75 100 125
   option temp=$celsius
-  tran 20n $&tread_s 0 1u
+  tran 10n $&tread_s 0 50n
   let start = tread_s - 10u
   meas tran vout_mean avg v(vout) from=$&start to=$&tread_s
   echo "$celsius $&vout_mean" >> curve_points.txt

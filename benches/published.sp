@@ -8,7 +8,8 @@ published: search over the pair offsets of the Survivor paper's Table 1
 * puts the -1.0 mV offset on pair 1.
 
 .param vddd=1.2
-.param ramped=0 tramp=1u ten=3u tpace=40u tend=170u
+.param ramped=0 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u tend=160u
+.param tgate=1 tburst=1 wburst=1u pburst=2
 .param rotation=0
 
 .include benches/harness.inc
@@ -65,7 +66,8 @@ save v(done) v(window)
 + v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
 + v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)
 + v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7)
-tran 5n $&tend_s 0 5n
+tran 10n $&tend_s 0 50n
+rusage time
 wrdata published_main.txt v(done) v(window)
 + v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
 + v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)

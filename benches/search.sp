@@ -4,17 +4,19 @@ search: whole-IP search, then force-mode reads at three temperatures
 * ---------------------------------------------------------------------------
 
 .param vddd=1.2
-.param ramped=0 tramp=1u ten=3u tpace=40u
-.param tforce=190u tstep=10u tend={tforce+16*tstep}
-.param thold=60u tread=100u tclock=12u
+.param ramped=0 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u
+.param tforce=170u tstep=10u tend={tforce+16*tstep+1u}
+.param tgate={tforce+3u} tburst={tforce+tstep-0.5u} wburst=3u pburst={tstep}
+.param thold=60u tread=100u
 
 .include benches/harness.inc
 
 * ---------------------------------------------------------------------------
 * Force sequence after the search
 * ---------------------------------------------------------------------------
-* From tforce every pair is forced for two steps, straight and then crossed,
-* so each pair's error is read in this run.
+* From tforce every pair is forced for one step straight and one crossed, so
+* each pair's error is read in this run. Pair 0's straight step starts 5 us
+* early, while the clock still runs.
 VF   force_src 0 pulse(0 {vddd} {tforce-5u} 5n 5n 1 2)
 VFS  fswap_src 0 pulse(0 {vddd} {tforce+tstep} 5n 5n {tstep} {2*tstep})
 VFC0 fc0_src   0 pulse(0 {vddd} {tforce+2*tstep} 5n 5n {2*tstep} {4*tstep})
@@ -28,13 +30,12 @@ VFC2 fc2_src   0 pulse(0 {vddd} {tforce+8*tstep} 5n 5n {8*tstep} {16*tstep})
 .csparam thold_s={thold}
 .csparam tread_s={tread}
 .csparam tend_s={tend}
-.csparam tclock_s={tclock}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(done) v(window) v(xdut.xcore.ve) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
+save v(vout) v(done) v(window) v(xdut.vg) v(xdut.xcore.ve) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 + v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
 + v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)
 + v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7)
@@ -45,23 +46,26 @@ echo "tstep $&tstep_s" >> search_meta.txt
 echo "thold $&thold_s" >> search_meta.txt
 echo "tread $&tread_s" >> search_meta.txt
 
-* search at the corner's temperature
-* The comparator's sense node is held by capacitors alone while its inverters
-* switch, so the step is held at 5 ns through the search to avoid a stall there.
-tran 5n $&tend_s 0 5n
+* ---------------------------------------------------------------------------
+* Search at the corner's temperature, then every pair forced
+* ---------------------------------------------------------------------------
+* With steps of 100 ns or more the run stops with "timestep too small" while
+* the start-up hands over, so the step is held at 50 ns.
+tran 10n $&tend_s 0 50n
+rusage time
 let vr1 = v(xdut.xcore.e2) - v(xdut.xcore.ve)
 let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
 let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
 let idd = -i(vdda) - i(vddd)
-wrdata search_main.txt v(vout) vr1 idd v(done) v(window) vce1 vce2
+wrdata search_main.txt v(vout) vr1 idd v(done) v(window) v(xdut.vg) vce1 vce2
 + v(sel_s0) v(sel_s1) v(sel_s2) v(sel_s3) v(sel_s4) v(sel_s5) v(sel_s6) v(sel_s7) v(sel_s8)
 + v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7)
 + v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7)
 
-* chosen code, from the S selection just before the force sequence
+* chosen code, from the S selection just before force
 let code = 0
 let bit = 0
-let probe = tforce_s - 10u
+let probe = tforce_s - 6u
 dowhile bit < 8
   meas tran level find v(sel_s$&bit) at=$&probe
   if level > vddd_level/2
@@ -70,11 +74,16 @@ dowhile bit < 8
   let bit = bit + 1
 end
 
-* chosen pair until thold, then pair 0, forced at each temperature
-* The clocks stop at tclock, once force has reached the bank, so these runs
-* take long steps while the core and buffer settle.
+* ---------------------------------------------------------------------------
+* The other two temperatures, chosen pair until thold, then pair 0
+* ---------------------------------------------------------------------------
+* force is high from the start, so the clocks run only until the controller
+* has left reset and taken force, and again in a burst at thold.
 let high = vddd_level
-alter @vgate[pulse] = [ 0 $&high 0 5n 5n $&tclock_s 1 ]
+let tclock = ten_s + 5u
+let tswitch = thold_s - 0.5u
+alter @vgate[pulse] = [ $&high 0 $&tclock 5n 5n 1 2 ]
+alter @vburst[pulse] = [ 0 $&high $&tswitch 5n 5n 3u 1 ]
 alter @vf[pulse] = [ 0 $&high 0 5n 5n 1 2 ]
 alter @vfs[pulse] = [ 0 0 0 5n 5n 1 2 ]
 let level = high*(code - 2*floor(code/2))
@@ -83,12 +92,20 @@ let level = high*(floor(code/2) - 2*floor(code/4))
 alter @vfc1[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
 let level = high*floor(code/4)
 alter @vfc2[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
+* The corner's own temperature was read in the main run.
+let corner_temp = @rsa[temp]
+echo "corner_temp $&corner_temp" >> search_meta.txt
 foreach other -40 27 125
-  option temp=$other
-  tran 20n $&tread_s 0 1u
-  let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
-  let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
-  wrdata search_temp_$other v(vout) vce1 vce2
+  if $other = $&corner_temp
+    echo "main run at $other C"
+  else
+    option temp=$other
+    tran 10n $&tread_s 0 50n
+    rusage time
+    let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
+    let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
+    wrdata search_temp_$other v(vout) vce1 vce2
+  end
 end
 .endc
 .end

@@ -14,6 +14,10 @@
 XMB1 bias enb sc vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; pass, gate load only
 XMB2 bias en vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; off-state pull-up
 XMH supply enb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; decision stage header, few uA
+* supply would float while disabled and the header's gate would kick it below
+* ground at enable, so it is held at vss until then.
+XMHD supply enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; holds supply low while disabled
+Cwsup supply vss 50f   ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Bias pair IBIAS1, IBIAS2 and its chopper
@@ -187,5 +191,6 @@ XFD20 fd19 d_q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.6
 * output, high when e_A > e_B'
 XOP1 out d_q vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; logic
 XON1 out d_q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
+
 
 .ends comparator

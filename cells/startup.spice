@@ -35,7 +35,8 @@ XRu5 ru4  ru5   vss rppd w=0.5u l=385u b=0
 XRu6 ru5  ru6   vss rppd w=0.5u l=385u b=0
 XRu7 ru6  ru7   vss rppd w=0.5u l=385u b=0
 XRu8 ru7  ru8   vss rppd w=0.5u l=385u b=0
-XRu9 ru8  vss   vss rppd w=0.5u l=385u b=0
+XRu9 ru8  ru9   vss rppd w=0.5u l=385u b=0
+XMu3 ru9  en_h  vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stack off while disabled, under 1 mV drop
 
 * ok pull-up, a third of the stack current
 XMv1 ok   u1    v1   vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; three XMu1 in series, 1:3
@@ -45,6 +46,7 @@ XMv3 v2   u1    vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.
 * At low supply every current here is a few nA and the comparisons mean
 * nothing, so ok rests low on its own capacitor.
 XCo  ok   vss   cap_cmim w=8u l=8u  ; about 100 fF
+XMo1 ok   en_hb vss  vss  sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; supply not yet good while disabled
 
 * ---------------------------------------------------------------------------
 * Live-core sense
@@ -52,29 +54,24 @@ XCo  ok   vss   cap_cmim w=8u l=8u  ; about 100 fF
 
 * dead is pulled up by an eighth of the stack current, so the pull-up
 * needs no bias of its own and vanishes with the supply.
-XMw1 dead  en_hb w1   vdda sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; enable
-XMw2 w1    u1    w2   vdda sg13_hv_pmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; five in series, 1:8
+XMw2 dead  u1    w2   vdda sg13_hv_pmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; five in series, 1:8
 XMw3 w2    u1    w3   vdda sg13_hv_pmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMw4 w3    u1    w4   vdda sg13_hv_pmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMw5 w4    u1    w5   vdda sg13_hv_pmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMw6 w5    u1    vdda vdda sg13_hv_pmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMw7 dead  en_hb vss  vss  sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cleared while disabled
+XMw7 dead  en_h  vdda vdda sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dead while disabled, so the kick starts at en
 XCd  vdda dead  cap_cmim w=8u l=8u  ; about 100 fF, dead follows a ramp unless the core copy pulls it down
 
 * ---------------------------------------------------------------------------
-* Kick, dead and enabled
+* Kick while dead and enabled
 * ---------------------------------------------------------------------------
 
-XMk1 kickb dead vdda vdda sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMk2 kickb en_h vdda vdda sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMk3 kickb dead xk3  vss  sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMk4 xk3   en_h vss  vss  sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMk5 kick  kickb vdda vdda sg13_hv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMk6 kick  kickb vss  vss  sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMp1 vg    kick  xp1  vss  sg13_hv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; vg pull-down, four in series, under the live-core threshold
-XMp2 xp1   kick  xp2  vss  sg13_hv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMp3 xp2   kick  xp3  vss  sg13_hv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMp4 xp3   kick  vss  vss  sg13_hv_nmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* The pull-down takes dead as its gate, so the kick fades as the core copy
+* pulls dead down. A logic edge there ended the kick within one time step
+* while Q1 was near saturation, where the simulator stalls.
+XMp1 vg    dead  xp1  vss  sg13_hv_nmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; two in series, about 5 uA, near the core current at every corner
+XMp2 xp1   dead  xp2  vss  sg13_hv_nmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMp3 xp2   en_h  vss  vss  sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; enable
 
 * ---------------------------------------------------------------------------
 * ready, live core and supply above threshold
@@ -104,8 +101,30 @@ XMi2 ready rb    vss  vss  sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=
 * ---------------------------------------------------------------------------
 
 Cw1 dead  vss 10f  ; wire, est.
-Cw2 kick  vss 10f  ; wire, est.
 Cw3 ok    vss 10f  ; wire, est.
 Cw4 ready vss 20f  ; wire, est.
+
+
+* Local wire, 2 fF on every other internal node. Nodes between series
+* devices are otherwise under a femtofarad and stall the whole-IP transient.
+Cl_nd nd vss 2f
+Cl_xs1 xs1 vss 2f
+Cl_u1 u1 vss 2f
+Cl_u2 u2 vss 2f
+Cl_v1 v1 vss 2f
+Cl_v2 v2 vss 2f
+Cl_w2 w2 vss 2f
+Cl_w3 w3 vss 2f
+Cl_w4 w4 vss 2f
+Cl_w5 w5 vss 2f
+Cl_xp1 xp1 vss 2f
+Cl_xp2 xp2 vss 2f
+Cl_alive alive vss 2f
+Cl_rb rb vss 2f
+Cl_xn4 xn4 vss 2f
+Cl_xn5 xn5 vss 2f
+Cl_xn6 xn6 vss 2f
+Cl_xn7 xn7 vss 2f
+Cl_xn8 xn8 vss 2f
 
 .ends startup

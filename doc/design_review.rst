@@ -2,7 +2,7 @@
 tutsen design review
 =====================
 
-The plan was reviewed twice before and during the first design work, each time by reading the requirements and the plan and working concrete cases through it. The first review (DR1 to DR8) was fixed in the plan before any circuit was drawn. The second review (DR9 to DR14) was taken with the first whole-IP build, and each case was checked against the circuit as built. The table lists every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic unless a row says otherwise, and each names the run that made it.
+The plan was reviewed twice before and during the first design work, each time by reading the requirements and the plan and working concrete cases through it. The first review (DR1 to DR8) was fixed in the plan before any circuit was drawn. The second review (DR9 to DR14) was taken with the first whole-IP build, and each case was checked against the circuit as built. The first landing was then reviewed by reading its netlists, benches and notes, by one clean-clone sign-off run and by short runs of its search deck (DR15 to DR18). The table lists every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic unless a row says otherwise, and each names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - nf = 1.018 with tnf = 1.5e-4 per K makes ΔVbe non-PTAT, so a line through 0 K reads +5.9 C at 125 C.
      - blocking
      - Fixed second-order datasheet curve with three constants from the typical corner without mismatch.
-     - Bench curve (typical, no mismatch) fits the curve. The search bench reads the error against it at -40, 27 and 125 C at every corner (function_corners). The hbt wcs and bcs sweep of ΔVbe/(kT/q ln 8) alone is not run yet and stays in signoff/pending.
+     - Bench curve (typical, no mismatch) fits the curve. The search bench reads the error against it at -40, 27 and 125 C at every corner (function_corners). `make hbt-sweep` runs the core and output at -40, 27 and 125 C over the hbt typ, wcs and bcs sections: ΔVbe/(nf·kT/q·ln 8) is 1.006 to 1.009, and the error against the curve lies between -0.55 C (wcs, 125 C) and +0.21 C (bcs, 125 C), within the 0.85 C line (design notes on the HBT sweep).
    * - DR3
      - About 550 devices over a 320 us search may cost far more CPU than assumed, so the sign-off run overruns.
      - blocking
@@ -83,3 +83,23 @@ The plan was reviewed twice before and during the first design work, each time b
      - major
      - The cascode gate bias sits on the emitter node, so it follows the bases.
      - Rows vce_startup and vce_search: bench startup (0.31 to 0.39 V through both ramps and disable) and bench search (every npn13G2 over the whole run and the force reads).
+   * - DR15
+     - The start-up's supply threshold is Vsg + Vsg + 6.5 ΔVbe of its replica stack, and at a slow process the Vsg sum rises with temperature: at ss, 3.0 V, 125 C ready never rises, so the search never runs and the core stays on the untested boot pair.
+     - blocking
+     - Not fixed yet. The threshold must follow the core's own regulation at every temperature.
+     - Bench startup at 1 ms with temperature -40, 27 and 125 C at every corner, an own row that ready rises at vdda of at most 3.0 V, and one whole-IP search at ss, 3.0 V, 125 C. Not run yet and listed in signoff/pending.
+   * - DR16
+     - The comparator bench holds I at 4 uA at every corner, while the IP's core current is 2.9 uA at slow_cold and 6.0 uA at fast_hot, its pairs lack the bank's switches, and sc sees 2 pF instead of the output mirror's gates.
+     - minor (bench)
+     - Not fixed yet. The bench is to be fed from the corner's core current, with bank-size pairs behind one bank unit's switches and sc loaded as in the IP.
+     - comparator_decision rerun at every corner. Listed in signoff/pending.
+   * - DR17
+     - buffer_loop biases the buffer from a fixed 8 uA, not from the core's PTAT 2I. A loop broken by a series voltage source gave 73.7, 84.1 and 68.4 degrees against the bench's 71.3, 79.6 and 65.9, so the inductor break is the pessimistic one.
+     - minor (bench)
+     - Not fixed yet. The bias is to be a PTAT 2I at each corner, read at -40 and 125 C too.
+     - buffer_phase_margin at every corner and both temperature ends. Listed in signoff/pending.
+   * - DR18
+     - At en the core's high-impedance nodes floated and were kicked below ground (t1 -0.79 V, tail -0.47 V), while the start-up pulled vg down at about 0.4 V/us, so the whole-IP search needed 5 ns steps and cost 38 CPU-min.
+     - major
+     - The tail and cascode-bias enable switches are gone (vg at vdda cuts those branches), and vg and the tail are held at vdda, vb, vcas, the collectors and the load-mirror node at 0 V while disabled. They stay held after en until a detector sees vg two thresholds below vdda, and cl follows cr until then. The start-up's kick is a fading current of about 5 uA. The comparator's decision-stage supply is held at vss while disabled.
+     - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). CPU time of one search at typical is in the README.

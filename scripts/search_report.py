@@ -15,6 +15,8 @@ import temperature  # noqa: E402
 
 TEMPERATURES = (-40, 27, 125)
 VALID_TOLERANCE_C = 0.5
+FINAL_WINDOW = 5e-6     # s, mean of vout before force and before each read
+IDD_WINDOW = 10e-6      # s, supply current after done, clocks running
 PAIRS = 8
 CYCLES = 7
 
@@ -169,65 +171,92 @@ def search_cycles(table, level):
             for edge in edges[:CYCLES]]
 
 
-def search_figures(folder, corner_celsius, curve=temperature.CURVE):
+def search_figures(folder, curve=temperature.CURVE):
     folder = Path(folder)
     meta = load_meta(folder / "search_meta.txt")
+    for key in ("ten", "tforce", "tstep", "thold", "tread", "corner_temp"):
+        if key not in meta:
+            raise BenchError(f"search_meta.txt has no {key}")
     table = load_table(folder / "search_main.txt")
     time = table["time"]
-    level = 0.5 * float(numpy.max(column(table, "done"))) if numpy.max(column(table, "done")) > 0.5 else 0.6
+    level = 0.6
     figures = {}
 
+    # search
     done_edges = rising_edges(time, column(table, "done"), level)
     if not done_edges:
         raise BenchError("done never rose")
     t_done = done_edges[0]
+    force = meta["tforce"] - 5e-6
+    if t_done >= force - IDD_WINDOW - 2e-6:
+        raise BenchError(f"done rose at {t_done * 1e6:.1f} us, too late for the supply current window")
     figures["done"] = 1
     figures["t_done_us"] = (t_done - meta["ten"]) * 1e6
-
     pairs = search_cycles(table, level)
-    probe = meta["tforce"] - 10e-6
-    if t_done >= probe - 20e-6:
-        raise BenchError(f"done rose at {t_done * 1e6:.1f} us, too late for the final-value window")
-    code = selected(table, "s", PAIRS, probe, level)
+    code = selected(table, "s", PAIRS, force - 1e-6, level)
     figures["code"] = code
     for index, winner in enumerate(cycle_winners(pairs, code), start=1):
         figures[f"winner_{index}"] = winner
 
-    vout = column(table, "vout")
-    final = window_mean(time, vout, probe - 10e-6, probe)
-    tolerance = VALID_TOLERANCE_C * temperature.slope_volts_per_kelvin(final, curve)
-    figures["t_valid_us"] = settling_time(time, vout, final, tolerance, meta["ten"], probe) * 1e6
-    figures["idd_ua"] = window_mean(time, column(table, "idd"), probe - 40e-6, probe) * 1e6
-
+    # each P4, vg step and core current back at reset release
+    vg = column(table, "xdut.vg")
     vr1 = column(table, "vr1")
+    steps, shifts = [], []
+    for edge in rising_edges(time, column(table, "window"), level)[:CYCLES]:
+        before = window_mean(time, vg, edge - 5e-6, edge - 4e-6)
+        inside = (time >= edge - 4e-6) & (time <= edge)
+        steps.append(float(numpy.max(numpy.abs(vg[inside] - before))))
+        current = window_mean(time, vr1, edge - 5e-6, edge - 4e-6)
+        shifts.append(abs(window_mean(time, vr1, edge - 1e-6, edge) / current - 1.0))
+    figures["vg_step_mv"] = 1e3 * max(steps)
+    figures["p4_shift_pct"] = 100.0 * max(shifts)
+
+    # normal operation after done
+    vout = column(table, "vout")
+    final = window_mean(time, vout, force - FINAL_WINDOW, force)
+    tolerance = VALID_TOLERANCE_C * temperature.slope_volts_per_kelvin(final, curve)
+    figures["t_valid_us"] = settling_time(time, vout, final, tolerance, meta["ten"], force) * 1e6
+    figures["idd_ua"] = window_mean(time, column(table, "idd"), force - IDD_WINDOW, force) * 1e6
+
+    # every pair forced, straight and crossed
     step = meta["tstep"]
     errors = []
     for pair in range(PAIRS):
         reads = []
         for crossed in (0, 1):
-            end = meta["tforce"] + (2 * pair + crossed + 1) * step
-            reads.append(window_mean(time, vr1, end - 0.3 * step, end))
-        errors.append(temperature.pair_error(reads[0], reads[1], corner_celsius))
+            stop = meta["tforce"] + (2 * pair + crossed + 1) * step
+            reads.append(window_mean(time, vr1, stop - 0.3 * step, stop))
+        errors.append(temperature.pair_error(reads[0], reads[1], meta["corner_temp"]))
     for pair, error in enumerate(errors):
         figures[f"pair{pair}_error_pct"] = 100.0 * error
     figures["pair_excess_pp"] = 100.0 * (abs(errors[code]) - min(abs(error) for error in errors))
 
-    chosen, forced = [], []
+    # temperature error, corner from the main run, the others from their reads
+    chosen, forced = {}, {}
+    chosen[meta["corner_temp"]] = temperature.read_temperature(final, curve) - meta["corner_temp"]
+    stop = meta["tforce"] + step
+    pair0 = window_mean(time, vout, stop - 0.3 * step, stop)
+    forced[meta["corner_temp"]] = temperature.read_temperature(pair0, curve) - meta["corner_temp"]
     vce = [float(numpy.max(column(table, "vce1"))), float(numpy.max(column(table, "vce2")))]
     for celsius in TEMPERATURES:
+        if celsius == meta["corner_temp"]:
+            continue
         run = load_table(folder / f"search_temp_{celsius}")
         run_vout = column(run, "vout")
         hold, read = meta["thold"], meta["tread"]
-        chosen_error = temperature.read_temperature(window_mean(run["time"], run_vout, hold - 10e-6, hold), curve) - celsius
-        forced_error = temperature.read_temperature(window_mean(run["time"], run_vout, read - 10e-6, read), curve) - celsius
-        name = f"m{-celsius}" if celsius < 0 else str(celsius)
-        figures[f"error_{name}_c"] = chosen_error
-        figures[f"pair0_error_{name}_c"] = forced_error
-        chosen.append(chosen_error)
-        forced.append(forced_error)
+        chosen[celsius] = temperature.read_temperature(
+            window_mean(run["time"], run_vout, hold - FINAL_WINDOW, hold), curve) - celsius
+        forced[celsius] = temperature.read_temperature(
+            window_mean(run["time"], run_vout, read - FINAL_WINDOW, read), curve) - celsius
         vce += [float(numpy.max(column(run, "vce1"))), float(numpy.max(column(run, "vce2")))]
-    figures["temp_error_c"] = abs(temperature.worst(chosen))
-    figures["pair0_error_c"] = abs(temperature.worst(forced))
+    if sorted(chosen) != sorted(TEMPERATURES):
+        raise BenchError(f"the corner's temperature {meta['corner_temp']:g} C is not one of {TEMPERATURES}")
+    for celsius in TEMPERATURES:
+        name = f"m{-celsius}" if celsius < 0 else str(celsius)
+        figures[f"error_{name}_c"] = chosen[celsius]
+        figures[f"pair0_error_{name}_c"] = forced[celsius]
+    figures["temp_error_c"] = abs(temperature.worst(list(chosen.values())))
+    figures["pair0_error_c"] = abs(temperature.worst(list(forced.values())))
     figures["vce_max_v"] = max(vce)
     return figures
 
@@ -266,9 +295,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "search":
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise BenchError("SIGNOFF_TEMP is not set")
-            figures = search_figures(folder, float(os.environ["SIGNOFF_TEMP"]))
+            figures = search_figures(folder)
         else:
             figures = published_figures(folder)
     except BenchError as error:

@@ -51,21 +51,19 @@ The figures come from `signoff run signoff/tutsen.toml` as CI ran it on a clean 
 
 ### Whole-IP runs
 
-The whole-IP benches were run once each outside CI, on the schematic at the typical corner without mismatch. Their figures are not sign-off figures.
+The whole-IP benches cost more CPU than CI can give them. One search to done costs about 27 CPU-min at the 50 ns step limit that the whole IP needs, because each clk_dem edge costs about 120 time points with ngspice's trtol of 1 under XSPICE, and every looser setting stopped with "timestep too small" (doc/design_notes/whole_ip.md, Section 10). In CI the search and published benches are therefore held to 5 minutes, and their rows stand in signoff/pending.
+
+The runs below were made outside CI on the schematic at the typical corner without mismatch. They are not sign-off figures.
 
 | Figure | Value | Run |
 |---|---|---|
-| Search completes, done asserted | done 140.5 us after en, code 001 (the pairs are identical without mismatch) | `signoff sim signoff/tutsen.toml search --corner typical --samples 0` at commit f84d890 with 3 us force steps |
-| t_valid_us | 154 us (limit 300 us) | same run |
-| idd_ua | 49.1 uA (limit 120 uA) | same run |
-| Error against the datasheet curve, chosen pair forced | +0.006 C at -40 C, -0.001 C at 27 C; the 125 C read stopped on a Q1 stall | same run |
-| Error with pair 0 forced | +0.006 C at -40 C, -0.001 C at 27 C | same run |
-| Largest npn13G2 Vce | 0.63 V (limit 1.2 V) | same run |
-| CPU time of one search run | 37.8 min (against the 10 min budget of DR3) | same run |
-| CPU time of the whole sign-off run in CI | 66 min on 8 cores, 15.6 min of wall time, with the search and published benches stopped at 5 minutes | CI sign-off run |
+| Search completes, done asserted | done 135.5 us after the start, 134.5 us after en, code 001 (the pairs are identical without mismatch) | `make powerup`, case normal |
+| Both supplies on 1 us ramps with en high | same search, code 001, no pair on two buses, ptat_ratio 1.0089 on the boot pair | `make powerup`, case together |
+| CPU time of one search to done | 27.3 CPU-min (against the 10 CPU-min budget of DR3) | `make powerup`, case normal |
+| Core and output over the HBT sections | error against the datasheet curve from -0.55 to +0.21 C | `make hbt-sweep` |
+| Error split by source at 125 C, 3 sigma, diagnostic | npn13G2 area draw 53.9 C, survivor pair 0.74 C, output mirror 0.24 C, Rout to R1 0.24 C, buffer offset 0.40 C | `make error-split` |
 
-The pair reads of that run had not settled in their 3 us steps (doc/design_notes/whole_ip.md), so its pair errors are not used; the steps are 10 us now. The published bench's first run applied wrong offsets, because ngspice's compose read "2.3m -1.5m" as one difference. After that fix a hand run of the published deck at the typical corner (the deck that `signoff sim signoff/tutsen.toml published --corner typical` writes, run without its time limit, 19.9 CPU-min) compared pairs (0, 1), (0, 2), (3, 2), (3, 4), (3, 5), (6, 5) and (7, 5). The winners of the first six cycles were 0, 2, 3, 3, 5 and 5, which is the order that the offsets give. The run stopped at 137 us, inside the seventh cycle, with "timestep too small", so code and winners_ok were not printed.
-
+The power-up runs used the cells as they stood before the last change to the start-up's and core's wire loads (doc/design_notes/powerup.md). The earlier figures of the first landing (t_valid 154 us, idd 49.1 uA, errors of +0.006 C at -40 C and -0.001 C at 27 C) came from a search deck that has since been rebuilt, and are no longer quoted.
 
 ## Tools
 
@@ -80,6 +78,6 @@ Two commands do all the set-up:
 | `make search` | builds the controller's d_cosim library and runs the whole IP at the typical corner, printing each cycle's winner, the code and the figures of the search bench |
 | `make test` | runs the project's own tests: the measurement scripts (pytest), the controller's self-checking bench and its Icarus reset test |
 
-Other targets are `make sim` (every block bench at one corner, CORNER=typical by default), `make corners`, `make mc` (the search bench with three mismatch samples), `make published`, `make curve` (the datasheet curve), `make pair-mismatch` and `make npn-mismatch` (diagnostics). CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each configuration in signoff/.
+Other targets are `make sim` (every block bench at one corner, CORNER=typical by default), `make corners`, `make mc` (the search bench with three mismatch samples), `make published`, `make curve` (the datasheet curve), `make powerup` (whole-IP power-up cases), `make hbt-sweep` (core and output over the HBT sections), and the diagnostics `make error-split`, `make pair-mismatch` and `make npn-mismatch`. CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each configuration in signoff/.
 
 The datasheet is doc/datasheet.md, the design review is doc/design_review.rst, and the failures met on the way are in doc/design_notes/.

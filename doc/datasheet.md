@@ -33,7 +33,7 @@ With force high the controller skips the search and connects force_code, straigh
 
 ## 4. Transfer curve
 
-The temperature is read from vout by the fixed curve T = a0 + a1·Vout + a2·Vout². The constants below were fitted once, by least squares, to the output of the curve bench (`signoff sim signoff/tutsen.toml curve --corner typical`, schematic, no mismatch, pair 0 forced, clocks stopped 12 us after en) and are never fitted per corner or sample. The points at -40 to 100 C come from one run of that bench, which its 20 minute limit stopped before 125 C; the 125 C point comes from a hand run of the same deck, which repeated the -40 C point to within 0.1 uV.
+The temperature is read from vout by the fixed curve T = a0 + a1·Vout + a2·Vout². The constants below were fitted once, by least squares, to the output of the curve bench (`signoff sim signoff/tutsen.toml curve --corner typical`, schematic, no mismatch, pair 0 forced, clocks stopped 12 us after en) and are never fitted per corner or sample. The points at -40 to 100 C come from one run of that bench, which its 20 minute limit stopped before 125 C; the 125 C point comes from a hand run of the same deck, which repeated the -40 C point to within 0.1 uV. The curve deck has since been changed (clocks stopped 5 us after en, 50 ns step limit, and the start-up's and core's new off state) and has not been run again, so the constants have not been checked against the present schematic.
 
 | Constant | Value |
 |---|---|

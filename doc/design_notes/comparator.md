@@ -50,6 +50,7 @@ The comparator bench costs 58 to 64 s of CPU per corner (five transients of 9.1 
 | Timestep too small on node sc near the strobe at typical | The sense node is held by capacitors alone while the short-channel inverters switch fast | Step limit of 5 ns and .option rshunt=1e12 in the bench |
 | level_up out rose to vdda on a 1.2 us ramp with vddd absent | A symmetric latch picks its state from small asymmetries | XMP1 twice XMP2, and the keeper XMN3 |
 | level_up outb lagged vdda by 0.8 V on the 1 us ramp at slow_cold | XMP1 cannot conduct below the PMOS threshold | 150 fF cap_cmim from outb to vdda, lag under 0.2 V at every corner |
+| Whole IP stopped with "timestep too small" 2.5 ns after cmp_en rose (typical, 200 ns step limit) | The decision stage's supply node floated while disabled, and the header's gate pulled it to -41 mV at enable, then it charged by 0.33 V in 0.25 ns | supply held at vss by a 0.3/0.45 um NMOS while disabled, with a 50 fF wire estimate |
 
 ## 5. Open points
 

@@ -28,3 +28,21 @@ The hand run of the published deck at typical, with the 5 ns step limit, stopped
 
 ## 9. Output mirror array
 Mr and Mo were first seven-by-seven arrays of 20/10 um devices (98 devices), which cost CPU in every whole-IP step. One 140/10 um device for each of seven series positions gave 0.034% sigma over 30 samples, so 3 sigma sat at the 0.10% limit. Eight 160/10 um devices in series (12,800 um2 a side) gave 0.028% (output_match, 30 samples, typical), and CI measured 0.090% at 3 sigma.
+
+## 10. Step limits and stalls named on Q1
+
+The landed search deck held the step at 5 ns and paced the turn-on with a breakpoint every 10 ns, which made a search cost 38 CPU-min. Runs of the first 36 to 45 us of the typical search, each by hand on the schematic, measured the cost of each setting. A clk_dem edge costs about 110 time points with ngspice's default under XSPICE (trtol 1, 200 ns step limit) and about 50 with `xtrtol=7`, at about 19 ms of CPU per point.
+
+Every setting looser than trtol 1 stopped with "timestep too small" at a P4 selection change or a comparator clock edge, whatever the core was doing: `xtrtol=7` (33.5 us), `xtrtol=5` (33.0 us), `xtrtol=3` (36.5 us), `reltol=1e-3` (33.5 us), `xtrtol=7` with `gmin=1e-10` (35.0 us), with 10 fF on every core node (34.5 us) and with Q1's collector-emitter voltage raised to about 0.6 V (22.5 us in a deck without the controller). ngspice names Q1 in every case, but the name is stale. The VBIC convergence test is the only one that sets ngspice's trouble element, so it keeps pointing at Q1 after a later iteration fails elsewhere. A run with the core disabled, in which nothing but the clock path moved, stopped the same way at the first clk_dem edge (item 12). `xtrtol=3` with the default abstol and chgtol ran through, but cost 150 points per edge. The harness therefore keeps trtol at 1 and lets the step grow to 200 ns between edges.
+
+## 11. Comparator supply below ground at enable
+
+A deck with the controller replaced by fixed select waveforms stopped 2.5 ns after the first P4. The comparator's decision-stage supply had floated while disabled and went to -41 mV when its header turned on. That node is now held at vss while disabled (comparator notes, Section 4), and the same deck then ran through the P4.
+
+## 12. Kit clock gate on clk_dem
+
+clk_dem was gated in the 1.2 V domain by the kit's latch clock gate (sg13g2_lgcp_1) with cmp_en, so that the shifter and the comparator's clock input stay still outside the search. Every whole-IP run with it stopped at the first clk_dem edge (0.50 us, core disabled). With a kit buffer in its place the same deck ran through. The gate was taken out again. The comparator's own enable still stops its timing block while cmp_en is low.
+
+## 13. Sub-femtofarad nodes between series devices
+
+With the 200 ns step limit the typical search stopped at 8.29 us, while the start-up's dead node fell through its inverter's threshold. The nodes between the start-up's series devices (xn4 to xn8, xp1, xp2) and the core's internal nodes carried no wire load at all, and one of them (xp1) sat at -0.28 V. With 2 fF of local wire on every internal node of the start-up and the core, the same deck ran through the turn-on with 200 ns steps. The same 2 fF on level_up's inb, level_down's mid and the comparator's internal nodes made the comparator bench stop with "timestep too small" on sc at 4.4 us, so those cells keep the loads they had.
