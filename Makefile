@@ -56,7 +56,7 @@ mc: netlists cosim
 
 # datasheet curve, typical corner without mismatch
 curve: netlists cosim
-	$(SIGNOFF) sim $(CONFIG) curve --corner typical
+	$(SIGNOFF) sim scripts/curve.toml curve --corner typical
 
 # ---------------------------------------------------------------------------
 # Tests

@@ -3,7 +3,6 @@ buffer_loop: buffer loop gain into 2 pF, loop broken by an inductor
 * buffer_loop.sp  buffer phase margin as a follower into 2 pF
 * ---------------------------------------------------------------------------
 
-.param vddd=1.2
 
 * ---------------------------------------------------------------------------
 * Supplies and enable

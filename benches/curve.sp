@@ -3,7 +3,6 @@ curve: output voltage against temperature for the datasheet curve
 * curve.sp  output voltage from -40 to 125 C, pair 0 forced
 * ---------------------------------------------------------------------------
 
-.param vddd=1.2
 .param ramped=0 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u tread=100u
 .param tgate={ten+5u} tburst=1 wburst=1u pburst=2
 

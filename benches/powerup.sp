@@ -4,7 +4,6 @@ powerup: whole IP from dead supplies, en high from the start
 * ---------------------------------------------------------------------------
 
 .param case=1
-.param vddd=1.2
 
 * ---------------------------------------------------------------------------
 * Supply order per case

@@ -3,10 +3,9 @@ search: whole-IP search, then force-mode reads at three temperatures
 * search.sp  survivor search and temperature error, whole IP
 * ---------------------------------------------------------------------------
 
-.param vddd=1.2
 .param ramped=0 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u
 .param tforce=170u tstep=10u tend={tforce+16*tstep+1u}
-.param tgate={tforce+3u} tburst={tforce+tstep-0.5u} wburst=3u pburst={tstep}
+.param tgate={tforce+3u} tburst={tforce+tstep-0.2u} wburst=1.5u pburst={tstep}
 .param thold=60u tread=100u
 
 .include benches/harness.inc
@@ -81,9 +80,9 @@ end
 * has left reset and taken force, and again in a burst at thold.
 let high = vddd_level
 let tclock = ten_s + 5u
-let tswitch = thold_s - 0.5u
+let tswitch = thold_s - 0.2u
 alter @vgate[pulse] = [ $&high 0 $&tclock 5n 5n 1 2 ]
-alter @vburst[pulse] = [ 0 $&high $&tswitch 5n 5n 3u 1 ]
+alter @vburst[pulse] = [ 0 $&high $&tswitch 5n 5n 1.5u 1 ]
 alter @vf[pulse] = [ 0 $&high 0 5n 5n 1 2 ]
 alter @vfs[pulse] = [ 0 0 0 5n 5n 1 2 ]
 let level = high*(code - 2*floor(code/2))
@@ -92,11 +91,13 @@ let level = high*(floor(code/2) - 2*floor(code/4))
 alter @vfc1[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
 let level = high*floor(code/4)
 alter @vfc2[pulse] = [ 0 $&level 0 5n 5n $&thold_s 1 ]
-* The corner's own temperature was read in the main run.
+* The corner's own temperature was read in the main run. A vector would be
+* lost with the main run's plot, so the loop compares a variable.
 let corner_temp = @rsa[temp]
 echo "corner_temp $&corner_temp" >> search_meta.txt
+set corner = "$&corner_temp"
 foreach other -40 27 125
-  if $other = $&corner_temp
+  if $other = $corner
     echo "main run at $other C"
   else
     option temp=$other

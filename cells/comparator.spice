@@ -193,4 +193,51 @@ XOP1 out d_q vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XON1 out d_q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
 
 
+* ---------------------------------------------------------------------------
+* Timing block wire
+* ---------------------------------------------------------------------------
+
+* 2 fF of local wire on every timing-block node. Without it the nodes between
+* series devices and behind open transmission gates float between clock
+* edges, and the whole IP fails to converge there once the step grows.
+Cw_ckb     ckb     vss 2f   ; wire, est.
+Cw_kn      kn      vss 2f   ; wire, est.
+Cw_ck      ck      vss 2f   ; wire, est.
+Cw_na1     na1     vss 2f   ; wire, est.
+Cw_nb1     nb1     vss 2f   ; wire, est.
+Cw_a_next  a_next  vss 2f   ; wire, est.
+Cw_b_next  b_next  vss 2f   ; wire, est.
+Cw_a_m     a_m     vss 2f   ; wire, est.
+Cw_a_mb    a_mb    vss 2f   ; wire, est.
+Cw_fa5     fa5     vss 2f   ; wire, est.
+Cw_fa7     fa7     vss 2f   ; wire, est.
+Cw_a_bar   a_bar   vss 2f   ; wire, est.
+Cw_a       a       vss 2f   ; wire, est.
+Cw_fa13    fa13    vss 2f   ; wire, est.
+Cw_fa15    fa15    vss 2f   ; wire, est.
+Cw_b_m     b_m     vss 2f   ; wire, est.
+Cw_b_mb    b_mb    vss 2f   ; wire, est.
+Cw_fb5     fb5     vss 2f   ; wire, est.
+Cw_fb7     fb7     vss 2f   ; wire, est.
+Cw_b_bar   b_bar   vss 2f   ; wire, est.
+Cw_b       b       vss 2f   ; wire, est.
+Cw_fb13    fb13    vss 2f   ; wire, est.
+Cw_fb15    fb15    vss 2f   ; wire, est.
+Cw_dem     dem     vss 2f   ; wire, est.
+Cw_demb    demb    vss 2f   ; wire, est.
+Cw_rst     rst     vss 2f   ; wire, est.
+Cw_take_b  take_b  vss 2f   ; wire, est.
+Cw_pn1     pn1     vss 2f   ; wire, est.
+Cw_take    take    vss 2f   ; wire, est.
+Cw_d_in    d_in    vss 2f   ; wire, est.
+Cw_d_m     d_m     vss 2f   ; wire, est.
+Cw_d_mb    d_mb    vss 2f   ; wire, est.
+Cw_fd9     fd9     vss 2f   ; wire, est.
+Cw_fd11    fd11    vss 2f   ; wire, est.
+Cw_d_bar   d_bar   vss 2f   ; wire, est.
+Cw_d_q     d_q     vss 2f   ; wire, est.
+Cw_fd17    fd17    vss 2f   ; wire, est.
+Cw_fd19    fd19    vss 2f   ; wire, est.
+Cw_out     out     vss 2f   ; wire, est.
+
 .ends comparator

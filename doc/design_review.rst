@@ -17,7 +17,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - A new pair's gates swing from vdda to vg at each P4, kicking about 2 pC onto vg, so the mirror turns off for about 0.4 us, and with the diode on Q1's branch the core cannot start.
      - blocking
      - Every gate stays on vg; a parked pair has its source on sc and its drains open; the mirror diode is on Q2's branch.
-     - Bench p4_step: the core current is back within 0.04% (0.031, 0.029 and 0.037% at typical, slow_cold and fast_hot). The vg step is 78, 64 and 79 mV, not the 15 mV planned, because the bench's stand-in tails charge from their floating level when a pair is connected. Listed as open in signoff/pending until the whole-IP search shows the real step.
+     - Bench p4_step: the core current is back within 0.04% (0.031, 0.029 and 0.037% at typical, slow_cold and fast_hot). The vg step is 78, 64 and 79 mV, not the 15 mV planned, because the bench's stand-in tails charge from their floating level when a pair is connected. In the whole IP the search bench at typical (``signoff sim signoff/tutsen.toml search --corner typical``) gives a vg step of 50.5 mV and the core current back within 0.047% after a P4. The step is still larger than planned and no other corner has run to done, so it stays open in signoff/pending.
    * - DR2
      - nf = 1.018 with tnf = 1.5e-4 per K makes ΔVbe non-PTAT, so a line through 0 K reads +5.9 C at 125 C.
      - blocking
@@ -27,7 +27,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - About 550 devices over a 320 us search may cost far more CPU than assumed, so the sign-off run overruns.
      - blocking
      - One search per corner and seed, reads in the same run, selects held after done, clocks stopped where nothing is clocked.
-     - CPU time of one search run at each corner and of the whole sign-off run, written in the README.
+     - One typical search with its three force reads costs 16.0 CPU-min of ngspice analysis time with four runs beside it, and 24 to 27 CPU-min with eight (search bench, ``signoff sim``), against the 10 CPU-min budget; the runs at the other corners and with mismatch stop with "timestep too small" before done (whole-IP design notes, Section 14). The CPU and wall time of the whole sign-off run are in the README. Open in signoff/pending.
    * - DR4
      - Latches sampling in the 1.2 V domain against shifted DEM edges cut the last DEM half-period, which leaves 0.2 to 0.4% of I of offset at 3 sigma of the load mirror.
      - major
@@ -42,12 +42,12 @@ The plan was reviewed twice before and during the first design work, each time b
      - With vddd absent every shifter output floats to vdda, so every drain joins the buses and the core cannot start; a 1 ms vdda ramp with vddd first finishes the search at 0.38 V.
      - major
      - Shifters rest deselected without vddd, the boot pair's line is inverted around its shifter so it rests connected, en has its own shifter, the controller waits for ready.
-     - Bench level_up: rest_ok = 1 at every corner through a 1 us ramp. Whole-IP search runs both supplies on 1 us ramps. The runs with vdda 100 us before vddd, and vddd first with vdda on a 300 us ramp, are not run yet and stay in signoff/pending.
+     - Bench level_up: rest_ok = 1 at every corner through a 1 us ramp. ``make powerup``: with both supplies on 1 us ramps, and with vdda 100 us before vddd, the whole IP rests on the boot pair alone, no pair joins two buses, and the search ends on the same code as a normal start (power-up design notes, Section 3).
    * - DR7
      - The phase generator started in P4 at en, so pairs 0 and 1 were compared before the core ran, and pair 0 was dropped untested.
      - major
      - The first P4 is held until ready has been high for two phase-clock periods.
-     - Row dr7_code: bench published with the offsets rotated so pair 1 holds -1.0 mV, at slow_cold, must end on code 001. Controller bench case rotated ends on 1.
+     - Row dr7_code: bench published with the offsets rotated so pair 1 holds -1.0 mV, at slow_cold, must end on code 001. At typical it ends on code 001 (``signoff sim signoff/tutsen.toml published --corner typical``); the slow_cold figure is in the README. Controller bench case rotated ends on 1.
    * - DR8
      - One wide output device at L = 10 um runs near weak inversion and gives 0.42% ratio error at 3 sigma.
      - major
@@ -62,7 +62,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - An inverting level_down for ready reads 1 while vdda is absent, so the controller searches a dead core and keeps pair 0.
      - major
      - level_down is two inverters on vddd, so 0 V from the vdda domain reads 0.
-     - Netlist level_down; the whole-IP run with vddd first and en high is not run yet and stays in signoff/pending.
+     - Netlist level_down. ``make powerup``, vddd first with en high and vdda on a 300 us ramp: ready rose at vdda = 3.074 V, 0.44 V above where the core regulates, and the search ran to done, so the failing case did not occur. The run ends on code 2 where the normal start ends on 1, with identical pairs and vdda still rising when the search began, and stays a listed miss in signoff/pending (power-up design notes, Section 3).
    * - DR11
      - DEM swapping on both clock edges cancels the load mirror's error only at an exact 50% duty cycle; a 45/55 clock leaves 0.2% of I.
      - major
@@ -102,4 +102,4 @@ The plan was reviewed twice before and during the first design work, each time b
      - At en the core's high-impedance nodes floated and were kicked below ground (t1 -0.79 V, tail -0.47 V), while the start-up pulled vg down at about 0.4 V/us, so the whole-IP search needed 5 ns steps and cost 38 CPU-min.
      - major
      - The tail and cascode-bias enable switches are gone (vg at vdda cuts those branches), and vg and the tail are held at vdda, vb, vcas, the collectors and the load-mirror node at 0 V while disabled. They stay held after en until a detector sees vg two thresholds below vdda, and cl follows cr until then. The start-up's kick is a fading current of about 5 uA. The comparator's decision-stage supply is held at vss while disabled.
-     - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). CPU time of one search at typical is in the README.
+     - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). One search at typical costs 16.0 CPU-min (DR3).

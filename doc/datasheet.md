@@ -33,7 +33,7 @@ With force high the controller skips the search and connects force_code, straigh
 
 ## 4. Transfer curve
 
-The temperature is read from vout by the fixed curve T = a0 + a1·Vout + a2·Vout². The constants below were fitted once, by least squares, to the output of the curve bench (`signoff sim signoff/tutsen.toml curve --corner typical`, schematic, no mismatch, pair 0 forced, clocks stopped 12 us after en) and are never fitted per corner or sample. The points at -40 to 100 C come from one run of that bench, which its 20 minute limit stopped before 125 C; the 125 C point comes from a hand run of the same deck, which repeated the -40 C point to within 0.1 uV. The curve deck has since been changed (clocks stopped 5 us after en, 50 ns step limit, and the start-up's and core's new off state) and has not been run again, so the constants have not been checked against the present schematic.
+The temperature is read from vout by the fixed curve T = a0 + a1·Vout + a2·Vout². The constants below were fitted once, by least squares, to the output of the curve bench (`signoff sim signoff/tutsen.toml curve --corner typical`, schematic, no mismatch, pair 0 forced, clocks stopped 12 us after en) and are never fitted per corner or sample. The points at -40 to 100 C come from one run of that bench, which its 20 minute limit stopped before 125 C; the 125 C point comes from a hand run of the same deck, which repeated the -40 C point to within 0.1 uV. The curve deck has since been changed (clocks stopped 5 us after en, 50 ns step limit, and the start-up's and core's new off state) and has not been run again, so the constants have not been fitted again. The search bench reads the present schematic against them at typical without mismatch (`signoff sim signoff/tutsen.toml search --corner typical`): +0.006 C at -40 C, -0.006 C at 27 C and -0.002 C at 125 C.
 
 | Constant | Value |
 |---|---|
@@ -84,4 +84,4 @@ The blocks' sizes and currents are listed below, at the typical corner.
 
 ## 6. Status
 
-Every row that is not met, and every part not built yet, stands in signoff/pending with its reason. The whole-IP benches (search, published) need more CPU per run than CI can give, so their rows stay pending and the runs made outside CI are named in the README.
+Every row that is not met, and every part not built yet, stands in signoff/pending with its reason. The whole-IP search and published benches run to their end at typical without mismatch; their runs with mismatch and at the other corners stop with "timestep too small" in ngspice, so those rows stay pending (README, whole-IP runs).

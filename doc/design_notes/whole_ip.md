@@ -46,3 +46,27 @@ clk_dem was gated in the 1.2 V domain by the kit's latch clock gate (sg13g2_lgcp
 ## 13. Sub-femtofarad nodes between series devices
 
 With the 200 ns step limit the typical search stopped at 8.29 us, while the start-up's dead node fell through its inverter's threshold. The nodes between the start-up's series devices (xn4 to xn8, xp1, xp2) and the core's internal nodes carried no wire load at all, and one of them (xp1) sat at -0.28 V. With 2 fF of local wire on every internal node of the start-up and the core, the same deck ran through the turn-on with 200 ns steps. The same 2 fF on level_up's inb, level_down's mid and the comparator's internal nodes made the comparator bench stop with "timestep too small" on sc at 4.4 us, so those cells keep the loads they had.
+
+## 14. Stalls at clock edges, and the cost of a looser trtol
+
+With 2 fF of wire on every timing-block node of the comparator, `xtrtol=7` ran the first 45 us of the typical search in 6,923 time points (143 s) against 14,179 (236 s) at trtol 1. Without that wire the same run had stopped at 25.0 us, where the series node of a NOR in the timing block (na1) had been kicked to -0.52 V. The wire estimate stays. The whole search at `xtrtol=7` still stopped at 92.5 us, 11 ns after a clk_dem edge, so trtol stays at 1.
+
+Each of the following runs was made by hand on the schematic, typical models, from the search deck. Every one stopped with "timestep too small" on a step cut down to 6e-20 s, which means that Newton failed however short the step was.
+
+| Change | Where it stopped |
+|---|---|
+| 125 C force read, pulse clocks, trtol 1 or 7 | at the clk_dem edge at 4.5 us |
+| same, rshunt 1e10 or 1e16 instead of 1e12 | ran through (1e14 stopped at 4.5 us) |
+| same, itl4 40 or 100, maxord 1, default abstol and chgtol | at 4.5 us |
+| same, clocks held until the core had settled, burst at 30 us | at the edge at 31.5 us |
+| that run with d_cosim delay 10 ns, bridge delays 10 ns, convabsstep 10, maxevtiter 200 or pivtol 1e-30 | at 31.5 us, with the same number of time points |
+| that run with sine clocks squared by the kit gates | ran through |
+| typical main run, sine clocks | at 21.7 us, while the kit and2 gate switched |
+| typical main run, sine clocks, the kit gates of the harness replaced by a behavioural gate | at 12.7 us |
+| typical main run, without the comparator's timing-block wire | at 113 us |
+| typical search, mismatch samples 1 and 2 | at 44.3 us and 60.2 us |
+| fast_hot search | at 31.5 us |
+
+The point of failure moves with any change to the deck, and no option tried removes it; for one deck the stop is repeatable, at the same time to the nanosecond. Two full typical runs with pulse clocks throughout reached their end in the main run: with the kit gates (1424 s of CPU for the main run; its 125 C read then stopped as in the first row) and with the kit gates replaced by a behavioural gate (1258 s, and about 90 s for each force read). The search bench now uses the second: pulse clocks, gated by a behavioural source on the raw clock, then shaped by the kit buffers as before. Its typical run through `signoff sim signoff/tutsen.toml search --corner typical` reached done at 134.5 us with code 001 and finished all three reads: 828 s of analysis time for the main run and 962 s in all (16.0 CPU-min), with four runs beside it on the machine.
+
+The same command's three mismatch samples stopped in the main run at 48.3, 28.2 and 95.8 us, each on a step of 6.25e-20 s, and so did every sample in an earlier try with the same harness. With that harness slow_cold stopped at 8.6 us, and fast_hot finished its main run (1336 s) but failed its -40 C read at the transient's operating point. These runs stand as open items in signoff/pending.
