@@ -27,7 +27,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - About 550 devices over a 320 us search may cost far more CPU than assumed, so the sign-off run overruns.
      - blocking
      - One search per corner and seed, reads in the same run, selects held after done, clocks stopped where nothing is clocked.
-     - One typical search with its three force reads costs 16.0 CPU-min of ngspice analysis time with four runs beside it, and 24 to 27 CPU-min with eight (search bench, ``signoff sim``), against the 10 CPU-min budget; the runs at the other corners and with mismatch stop with "timestep too small" before done (whole-IP design notes, Section 14). The CPU and wall time of the whole sign-off run are in the README. Open in signoff/pending.
+     - One typical search with its three force reads costs 18.9 CPU-min of ngspice analysis time in the CI run at commit f411fdf, with seven runs beside it, and 16.0 CPU-min with up to seven (``signoff sim``), against the 10 CPU-min budget; one search at fast_hot costs 18.5 CPU-min; the runs at the other corners and with mismatch stop with "timestep too small" before done (whole-IP design notes, Section 14). The whole CI run took 31.8 min of wall time and 184 CPU-min on 8 cores. Open in signoff/pending.
    * - DR4
      - Latches sampling in the 1.2 V domain against shifted DEM edges cut the last DEM half-period, which leaves 0.2 to 0.4% of I of offset at 3 sigma of the load mirror.
      - major
@@ -47,7 +47,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - The phase generator started in P4 at en, so pairs 0 and 1 were compared before the core ran, and pair 0 was dropped untested.
      - major
      - The first P4 is held until ready has been high for two phase-clock periods.
-     - Row dr7_code: bench published with the offsets rotated so pair 1 holds -1.0 mV, at slow_cold, must end on code 001. At typical it ends on code 001 (``signoff sim signoff/tutsen.toml published --corner typical``); the slow_cold figure is in the README. Controller bench case rotated ends on 1.
+     - Row dr7_code: bench published with the offsets rotated so pair 1 holds -1.0 mV, at slow_cold, must end on code 001. It ends on code 001 at slow_cold in the CI run at commit f411fdf, and at typical by ``signoff sim signoff/tutsen.toml published --corner typical``. Controller bench case rotated ends on 1.
    * - DR8
      - One wide output device at L = 10 um runs near weak inversion and gives 0.42% ratio error at 3 sigma.
      - major

@@ -84,4 +84,4 @@ The blocks' sizes and currents are listed below, at the typical corner.
 
 ## 6. Status
 
-Every row that is not met, and every part not built yet, stands in signoff/pending with its reason. The whole-IP search and published benches run to their end at typical without mismatch; their runs with mismatch and at the other corners stop with "timestep too small" in ngspice, so those rows stay pending (README, whole-IP runs).
+Every row that is not met, and every part not built yet, stands in signoff/pending with its reason. In the CI run at commit f411fdf the published bench ran to its end at every corner, and the search bench at typical without mismatch and at fast_hot sample 1; the other search runs stopped with "timestep too small" in ngspice or failed a read's operating point, so their rows stay pending (README, whole-IP runs).

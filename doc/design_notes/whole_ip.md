@@ -67,6 +67,8 @@ Each of the following runs was made by hand on the schematic, typical models, fr
 | typical search, mismatch samples 1 and 2 | at 44.3 us and 60.2 us |
 | fast_hot search | at 31.5 us |
 
-The point of failure moves with any change to the deck, and no option tried removes it; for one deck the stop is repeatable, at the same time to the nanosecond. Two full typical runs with pulse clocks throughout reached their end in the main run: with the kit gates (1424 s of CPU for the main run; its 125 C read then stopped as in the first row) and with the kit gates replaced by a behavioural gate (1258 s, and about 90 s for each force read). The search bench now uses the second: pulse clocks, gated by a behavioural source on the raw clock, then shaped by the kit buffers as before. Its typical run through `signoff sim signoff/tutsen.toml search --corner typical` reached done at 134.5 us with code 001 and finished all three reads: 828 s of analysis time for the main run and 962 s in all (16.0 CPU-min), with four runs beside it on the machine.
+The point of failure moves with any change to the deck, and no option tried removes it; for one deck the stop is repeatable, at the same time to the nanosecond. Two full typical runs with pulse clocks throughout reached their end in the main run: with the kit gates (1424 s of CPU for the main run; its 125 C read then stopped as in the first row) and with the kit gates replaced by a behavioural gate (1258 s, and about 90 s for each force read). The search bench now uses the second: pulse clocks, gated by a behavioural source on the raw clock, then shaped by the kit buffers as before. Its typical run through `signoff sim signoff/tutsen.toml search --corner typical` reached done at 134.5 us with code 001 and finished all three reads: 828 s of analysis time for the main run and 962 s in all (16.0 CPU-min), with up to seven runs beside it on the machine.
 
 The same command's three mismatch samples stopped in the main run at 48.3, 28.2 and 95.8 us, each on a step of 6.25e-20 s, and so did every sample in an earlier try with the same harness. With that harness slow_cold stopped at 8.6 us, and fast_hot finished its main run (1336 s) but failed its -40 C read at the transient's operating point. These runs stand as open items in signoff/pending.
+
+The CI run at commit f411fdf ran every search and published run of the sign-off. All four published runs (typical, slow_cold, fast_hot, and slow_cold with the offsets rotated) ran to their end. Of the twelve search runs, typical and fast_hot sample 1 finished. The others stopped: typical samples 1 to 3 as above, slow_cold and its three samples at 8.6, 48.3, 28.4 and 27.7 us, and fast_hot sample 2 at 6.0 us, each on a step of 6.25e-20 s. fast_hot and its sample 3 finished their main run and their 27 C read, but the -40 C read failed at its operating point with a singular matrix at xdut.xout.rout_12, a node between two rppd segments of Rout.
