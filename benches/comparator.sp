@@ -1,109 +1,184 @@
-comparator decision bench, two unit pairs, real shifters
+comparator decision bench on the corner's PTAT current, bank pairs 0 and 1, real shifters
 * ---------------------------------------------------------------------------
 * comparator.sp  decisions at 0.2% of I, load mirror off 3 sigma
 * ---------------------------------------------------------------------------
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/bank.spice
+.include cells/swap.spice
+.include cells/output.spice
+.include cells/buffer.spice
+.include cells/comparator.spice
+.include cells/level_up.spice
+.include cells/level_down.spice
 
 * ---------------------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------------------
 
-.param pair_w   = 12u
-.param pair_l   = 10u
-.param load_w   = 4
-.param load_l   = 10
-.param unit_i   = 4u
-.param step_pct = 0.2
+.param load_w         = 4
+.param load_l         = 10
+.param step_pct       = 0.2
+.param duty           = 0.5
+.param window_skew_ns = 0
 
 * 3 sigma of the load mirror pair, Vth only, 7 mV·um per device
 .csparam load_3sigma = {3 * 7e-3 * sqrt(2) / sqrt(load_w * load_l)}
-.csparam unit_i      = {unit_i}
 .csparam step_pct    = {step_pct}
 
 * ---------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and static lines
 * ---------------------------------------------------------------------------
 
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* The supply is stiff on purpose. Behind 10 Ohm, with 10 pF or 1 nF of
+* decoupling, slow_cold runs stopped with timestep too small on vdda just
+* before a strobe, with the 2 um decision-stage header as with the 20 um one.
+Vsup supply 0    {vdd}
+Rsup supply vdda 1m
+Cdec vdda   0    1n
+Vddd vddd   0    {vddd}
 
-XMSC sc sc vdda vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMVG vg vg sc sc sg13_hv_pmos w={pair_w} l={pair_l} ng=1 as={pair_w*0.34u} ad={pair_w*0.34u} ps={2*pair_w+0.68u} pd={2*pair_w+0.68u}
-Ivg vg 0 {unit_i}
-Isc sc 0 {unit_i}
-Csc sc 0 2p
-Cvg vg 0 14p
+Ren  vdda  en_h  10k
+Renb en_hb 0     10k
+
+* Select levels for the bank and the swap, about a level_up output each
+Rhi  vdda  hi    1k
+Rlo  lo    0     1k
 
 * ---------------------------------------------------------------------------
-* Unit pairs A and B
+* Core stand-in, 2I = dVbe/Rseg of the corner
 * ---------------------------------------------------------------------------
 
-XA1 xa vg tail_a tail_a sg13_hv_pmos w={pair_w} l={pair_l} ng=1 as={pair_w*0.34u} ad={pair_w*0.34u} ps={2*pair_w+0.68u} pd={2*pair_w+0.68u}
-XA2 xb vg tail_a tail_a sg13_hv_pmos w={pair_w} l={pair_l} ng=1 as={pair_w*0.34u} ad={pair_w*0.34u} ps={2*pair_w+0.68u} pd={2*pair_w+0.68u}
-XB1 ya vg tail_b tail_b sg13_hv_pmos w={pair_w} l={pair_l} ng=1 as={pair_w*0.34u} ad={pair_w*0.34u} ps={2*pair_w+0.68u} pd={2*pair_w+0.68u}
-XB2 yb vg tail_b tail_b sg13_hv_pmos w={pair_w} l={pair_l} ng=1 as={pair_w*0.34u} ad={pair_w*0.34u} ps={2*pair_w+0.68u} pd={2*pair_w+0.68u}
-Cta tail_a 0 200f
-Ctb tail_b 0 200f
+* The real core in a transient stops with timestep too small at the strobe,
+* as the whole IP does, so its two branches are one sink set from a replica
+* npn13G2 1:8 pair and one rppd segment at the corner. R1 is two segments.
+XQa   qa qa 0 0 npn13G2 Nx=1 selft=0
+XQb1  qb qb 0 0 npn13G2 Nx=1 selft=0
+XQb2  qb qb 0 0 npn13G2 Nx=1 selft=0
+XQb3  qb qb 0 0 npn13G2 Nx=1 selft=0
+XQb4  qb qb 0 0 npn13G2 Nx=1 selft=0
+XQb5  qb qb 0 0 npn13G2 Nx=1 selft=0
+XQb6  qb qb 0 0 npn13G2 Nx=1 selft=0
+XQb7  qb qb 0 0 npn13G2 Nx=1 selft=0
+XQb8  qb qb 0 0 npn13G2 Nx=1 selft=0
+Iqa   0 qa 4u
+Iqb   0 qb 4u
+Vseg  rseg 0 0.1
+XRseg rseg 0 0 rppd w=10u l=258u b=0
+Bcore vg 0 I = max(v(qa) - v(qb), 0) * (-i(Vseg)) / 0.1
+
+* ---------------------------------------------------------------------------
+* Boot pair on the S bus, pair 0 on the A bus, pair 1 on the B bus
+* ---------------------------------------------------------------------------
+
+* Both boot pair drains sit on vg, as the diode side does in the core.
+XOUT  vdda 0 sc vg vpt output
+Xsw   vdda 0 sl sr cl cr lo hi swap
+Rtiel cl vg 100
+Rtier cr vg 100
+* The zero-volt sources read the boot pair's and pair 0's drain currents
+* without naming bank devices, which the extraction renumbers.
+Vsl   sl_bank sl 0
+Vsr   sr_bank sr 0
+Vxa   xa_bank xa 0
+Vxb   xb_bank xb 0
+Xbank vdda 0 sc vg sl_bank sr_bank tail_a tail_b xa_bank xb_bank ya yb
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi
++ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi
++ bank
+XBUF  vdda 0 sc en_h en_hb vpt vout vout buffer
+CADC  vout 0 2p
+
+* wire, est.
+Cwsc  sc    0 100f
+Cwvg  vg    0 100f
+Cwsl  sl    0 40f
+Cwsr  sr    0 40f
+Cwvpt vpt   0 60f
 
 * Current into xb raises e_A. The step lands at 4.9 us, inside the reset
-* between the two decisions.
+* between the two decisions. Its levels are set from the core current.
 Iinj 0 xb pulse(0 0 4.9u 20n 20n 10u 20u)
 
 * ---------------------------------------------------------------------------
 * Logic drive through buffers and shifters
 * ---------------------------------------------------------------------------
 
-Vclk    clk_src    0 pulse(0 {vddd} 0.5u 2n 2n 0.5u 1u)
-Vwindow window_src 0 pulse(0 {vddd} 1.0u 2n 2n 8u 20u)
-Ven     en_src     0 {vddd}
+* window moves on clk_dem falling edges, as the controller drives it, and
+* window_skew_ns shifts it against the clock.
+Vclk    clk_src    0 pulse(0 {vddd} 0.5u 2n 2n {duty*1u - 2n} 1u)
+Vwindow window_src 0 pulse(0 {vddd} {0.5u + duty*1u - 1n + window_skew_ns*1n} 2n 2n 8u 20u)
+Vcmpen  cmp_en_src 0 {vddd}
 Vrev    rev_src    0 0
 
 Rclk    clk_src    clk_r    1k
 Rwindow window_src window_r 1k
-Ren     en_src     en_r     1k
+Rcmpen  cmp_en_src cmp_en_r 1k
 Rrev    rev_src    rev_r    1k
 
 XBclk    clk_l    clk_r    vddd 0 sg13g2_buf_1
 XBwindow window_l window_r vddd 0 sg13g2_buf_1
-XBen     en_l     en_r     vddd 0 sg13g2_buf_1
+XBcmpen  cmp_en_l cmp_en_r vddd 0 sg13g2_buf_1
 XBrev    rev_l    rev_r    vddd 0 sg13g2_buf_1
 
 XLclk    vddd vdda 0 clk_l    clk_h    clk_hb    level_up
 XLwindow vddd vdda 0 window_l window_h window_hb level_up
-XLen     vddd vdda 0 en_l     en_h     en_hb     level_up
+XLcmpen  vddd vdda 0 cmp_en_l cmp_en_h cmp_en_hb level_up
 XLrev    vddd vdda 0 rev_l    rev_h    rev_hb    level_up
 
-Cclk_h    clk_h    0 20f
-Cclk_hb   clk_hb   0 20f
-Cwindow_h window_h 0 20f
-Cwindow_b window_hb 0 20f
-Cen_h     en_h     0 40f
-Cen_hb    en_hb    0 40f
-Crev_h    rev_h    0 20f
-Crev_hb   rev_hb   0 20f
+Cclk_h     clk_h     0 20f
+Cclk_hb    clk_hb    0 20f
+Cwindow_h  window_h  0 20f
+Cwindow_hb window_hb 0 20f
+Ccmpen_h   cmp_en_h  0 40f
+Ccmpen_hb  cmp_en_hb 0 40f
+Crev_h     rev_h     0 20f
+Crev_hb    rev_hb    0 20f
 
 * ---------------------------------------------------------------------------
 * Comparator and its next stage
 * ---------------------------------------------------------------------------
 
-Xdut vdda 0 sc xa xb ya yb tail_a tail_b rev_h rev_hb clk_h clk_hb window_h window_hb en_h en_hb cmp_h comparator
-Ccmp cmp_h 0 20f
-XLD vddd 0 cmp_h cmp level_down
-Ccmp_l cmp 0 5f
+Xdut vdda 0 sc xa xb ya yb tail_a tail_b rev_h rev_hb clk_h clk_hb window_h window_hb cmp_en_h cmp_en_hb cmp_h comparator
+Ccmp   cmp_h 0 20f
+XLD    vddd 0 cmp_h cmp level_down
+Ccmp_l cmp   0 5f
 
 * A 1 TOhm shunt on every node stops a timestep collapse near the strobe,
 * where the sense node is held by capacitors alone.
 .option rshunt=1e12
 
-* The timing block's latches give the operating point several solutions,
-* so it is started from the cleared state. The first clock edge with window
-* low clears it anyway.
+* The timing block's latches and the shifters have several states, so the
+* operating point starts from the static logic levels and the cleared
+* counter. The first clock edge with window low clears the counter anyway.
+.nodeset v(sc)=2.09 v(vg)=0.99 v(vpt)=0.77 v(vout)=0.77
+.nodeset v(clk_r)=0 v(window_r)=0 v(cmp_en_r)={vddd} v(rev_r)=0
+.nodeset v(clk_l)=0 v(window_l)=0 v(cmp_en_l)={vddd} v(rev_l)=0
+.nodeset v(xlclk.inb)={vddd} v(xlwindow.inb)={vddd} v(xlcmpen.inb)=0 v(xlrev.inb)={vddd}
+.nodeset v(clk_h)=0 v(clk_hb)={vdd} v(window_h)=0 v(window_hb)={vdd}
+.nodeset v(cmp_en_h)={vdd} v(cmp_en_hb)=0 v(rev_h)=0 v(rev_hb)={vdd} v(cmp_h)=0 v(cmp)=0
 .nodeset v(xdut.a)=0 v(xdut.b)=0 v(xdut.a_bar)={vdd} v(xdut.b_bar)={vdd}
 .nodeset v(xdut.a_m)=0 v(xdut.b_m)=0 v(xdut.d_m)=0 v(xdut.d_q)=0 v(xdut.d_bar)={vdd}
 
 .control
-save v(vdda) v(vddd) v(cmp) v(xdut.integ) v(xdut.dem) v(xdut.ck) v(xdut.rst)
+set num_threads=1
+save v(vdda) v(vddd) v(sc) v(cmp) v(xdut.integ) v(xdut.dem) v(xdut.ck) v(xdut.rst) i(vsl) i(vsr) i(vxa) i(vxb)
+
+* ---------------------------------------------------------------------------
+* Core current of the corner
+* ---------------------------------------------------------------------------
+
+* I is the boot pair's device current. The pair under test carries half a
+* comparator tail.
+op
+let unit_i = (i(vsl) + i(vsr)) / 2
+let pair_i = (i(vxa) + i(vxb)) / 2
+let i_ua = unit_i * 1e6
+let pair_ua = pair_i * 1e6
+let sc_v = v(sc)
+print i_ua pair_ua sc_v
+set unit_i = "$&unit_i"
 
 * Results are kept in shell variables, because every tran opens a new plot
 * and a vector made by let stays behind in the plot where it was made.
@@ -118,7 +193,7 @@ set skew = 0
 foreach sign 1 -1
   let offset = $sign * load_3sigma
   alter n.xdut.xml1.nsg13_hv_nmos delvto=$&offset
-  let inj_first = unit_i * step_pct / 100
+  let inj_first = $unit_i * step_pct / 100
   let inj_second = -inj_first
   alter @iinj[pulse] = [ $&inj_first $&inj_second 4.9u 20n 20n 10u 20u ]
   tran 2n 9.1u 0 5n
@@ -175,8 +250,8 @@ set low = "$&bound"
 foreach pass 1 2 3
   let test_1 = ($low) + (($high) - ($low)) / 3
   let test_2 = ($low) + 2 * (($high) - ($low)) / 3
-  let inj_first = unit_i * test_1 / 100
-  let inj_second = unit_i * test_2 / 100
+  let inj_first = $unit_i * test_1 / 100
+  let inj_second = $unit_i * test_2 / 100
   alter @iinj[pulse] = [ $&inj_first $&inj_second 4.9u 20n 20n 10u 20u ]
   tran 2n 9.1u 0 5n
   meas tran vddd_level find v(vddd) at=0.2u

@@ -27,9 +27,9 @@ Rlo   lo     0     10k
 
 XOUT  vdda 0 sc vg vpt output
 Xst   vdda 0 en_h en_hb sc vg ready startup
-Xcore vdda 0 en_h en_hb cl cr vg vb core
+Xcore vdda 0 en_h en_hb cl cr vg vb vamp core
 Xsw   vdda 0 sl sr cl cr lo hi swap
-Xbank vdda sc vg sl sr tail_a tail_b xa xb ya yb
+Xbank vdda 0 sc vg sl sr tail_a tail_b xa xb ya yb
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
@@ -52,8 +52,12 @@ Crdy  ready  0 20f   ; level_down input, est.
 .nodeset v(sc)=2.0 v(vg)=0.9 v(cl)=0.9 v(vb)=0.8 v(xcore.live)=2.0 v(xcore.hold)=0
 
 * ---------------------------------------------------------------------------
-* Injection into the bases
+* Loop break and injection into the bases
 * ---------------------------------------------------------------------------
+
+* The level above joins vamp and vb. Rbrk stands for that join at DC, and
+* its AC value opens the loop below.
+Rbrk  vamp vb  1m
 
 Vinj  inj 0   dc 0 ac 1
 Rinj  inj inj2 1k
@@ -61,7 +65,7 @@ Cinj  inj2 vb  1u
 
 .control
 set num_threads=1
-save v(vb) v(xcore.vamp) i(vinj) v(sc) v(vg)
+save v(vb) v(vamp) i(vinj) v(sc) v(vg)
 
 * operating point
 op
@@ -72,20 +76,20 @@ echo "sc_v = $&sc_v"
 echo "vg_v = $&vg_v"
 echo "vb_v = $&vb_v"
 
-* Two runs with the break at Rvb, open and at 1 MOhm, give the two-port of
+* Two runs with the break at Rbrk, open and at 1 MOhm, give the two-port of
 * the loop. Middlebrook's voltage and current ratios then give the exact
 * return ratio without the loading error of a plain break at a high
 * impedance node.
-alter @r.xcore.rvb[ac]=1e15
+alter @rbrk[ac]=1e15
 ac dec 40 1 1e9
 let vx1 = v(vb)
-let vr1 = v(xcore.vamp)
+let vr1 = v(vamp)
 let ix1 = -i(vinj)
 
-alter @r.xcore.rvb[ac]=1e6
+alter @rbrk[ac]=1e6
 ac dec 40 1 1e9
 let vx2 = v(vb)
-let vr2 = v(xcore.vamp)
+let vr2 = v(vamp)
 let ix2 = -i(vinj)
 
 let rk  = 1e6

@@ -34,9 +34,9 @@ Rlo   lo     0     10k
 * ---------------------------------------------------------------------------
 
 Xst   vdda 0 en_h en_hb sc vg ready startup
-Xcore vdda 0 en_h en_hb cl cr vg vb core
+Xcore vdda 0 en_h en_hb cl cr vg vb vb core
 Xsw   vdda 0 sl sr cl cr lo hi swap
-Xbank vdda sc vg sl sr tail_a tail_b xa xb ya yb
+Xbank vdda 0 sc vg sl sr tail_a tail_b xa xb ya yb
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi

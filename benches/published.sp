@@ -43,22 +43,34 @@ dowhile pair < 8
   let offsets[pair] = table[source]
   let pair = pair + 1
 end
+* The bank is simulated from its extraction, which names each D2 by its
+* two fingers in Magic's order (pair 0 is x22 and x80). Both fingers take
+* the shift. A redrawn bank renumbers them, and ngspice then stops on the
+* unknown name.
 let shift = offsets[0]
-alter n.xdut.xbank.xd2_0.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x22.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x80.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[1]
-alter n.xdut.xbank.xd2_1.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x81.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x147.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[2]
-alter n.xdut.xbank.xd2_2.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x33.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x86.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[3]
-alter n.xdut.xbank.xd2_3.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x116.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x163.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[4]
-alter n.xdut.xbank.xd2_4.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x96.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x128.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[5]
-alter n.xdut.xbank.xd2_5.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x5.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x66.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[6]
-alter n.xdut.xbank.xd2_6.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x6.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x78.nsg13_hv_pmos delvto = $&shift
 let shift = offsets[7]
-alter n.xdut.xbank.xd2_7.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x162.nsg13_hv_pmos delvto = $&shift
+alter n.xdut.xbank.x165.nsg13_hv_pmos delvto = $&shift
 echo $&offsets > published_offsets.txt
 
 save v(done) v(window)

@@ -8,7 +8,6 @@ tutsen core start-up on a supply ramp
 .param t_off={ramp_s+settle_s}
 .csparam ramp_s=ramp_s
 .csparam settle_s=settle_s
-.csparam vdd_final=vdd
 
 .include cells/core.spice
 .include cells/startup.spice
@@ -37,9 +36,9 @@ Rlo   lo     0     10k
 
 XOUT  vdda 0 sc vg vpt output
 Xst   vstart 0 en_h en_hb sc vg ready startup
-Xcore vdda 0 en_h en_hb cl cr vg vb core
+Xcore vdda 0 en_h en_hb cl cr vg vb vb core
 Xsw   vdda 0 sl sr cl cr lo hi swap
-Xbank vdda sc vg sl sr tail_a tail_b xa xb ya yb
+Xbank vdda 0 sc vg sl sr tail_a tail_b xa xb ya yb
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
@@ -71,7 +70,7 @@ if tmax > 100e-9
   let tmax = 100e-9
 end
 save v(vdda) v(vstart) v(ready) v(sc) v(vg) v(vb) v(cl) v(cr)
-+ v(xcore.c1) v(xcore.c2) v(xcore.ve) v(xcore.e2) v(xcore.vcas) v(xst.ok) v(xst.dead)
++ v(xcore.c1) v(xcore.c2) v(xcore.ve) v(xcore.e2) v(xcore.vcas) v(xst.ok) v(xst.dead) v(xst.ref)
 tran 1n $&tstop 0 $&tmax
 
 let vce1 = v(xcore.c1) - v(xcore.ve)
@@ -94,9 +93,15 @@ meas tran t_reg when v(xcore.ve)=$&ve_low rise=1
 meas tran vdda_reg find v(vdda) at=$&t_reg
 
 * ready, referred to the end of the ramp
-let vhalf = vdd_final / 2
-meas tran t_ready when v(ready)=$&vhalf rise=1
-meas tran vdda_ready find v(vdda) when v(ready)=$&vhalf rise=1
+* ready counts as high above half the present supply plus 0.1 V, because a
+* rise at low supply never reaches half of the final one.
+let ready_high = v(ready) - 0.5 * v(vdda) - 0.1
+meas tran t_ready when ready_high=0 rise=1
+meas tran vdda_ready find v(vdda) at=$&t_ready
+
+* vg at both points, since the start-up's threshold is taken on vg
+meas tran vg_ready find v(vg) at=$&t_ready
+meas tran vg_reg   find v(vg) at=$&t_reg
 
 * ideal PTAT voltage with the model's emission coefficient
 let tc = $temp
@@ -117,6 +122,8 @@ echo "ready_vdda_v = $&vdda_ready"
 echo "regulate_vdda_v = $&vdda_reg"
 let ready_margin = vdda_ready - vdda_reg
 echo "ready_margin_v = $&ready_margin"
+echo "ready_vg_v = $&vg_ready"
+echo "regulate_vg_v = $&vg_reg"
 echo "istartup_ua = $&iuA"
 
 * levels at the end of the run
@@ -126,6 +133,7 @@ meas tran vb_v   find v(vb)   at=$&tend
 meas tran vcas_v find v(xcore.vcas) at=$&tend
 meas tran vds_c2 find vdsc at=$&tend
 meas tran vce_q2 find vce2 at=$&tend
+meas tran ref_v  find v(xst.ref) at=$&tend
 meas tran vsd_mr find vsdr at=$&tend
 meas tran vsd_d2 find vsdp at=$&tend
 echo "sc_v = $&sc_v"
@@ -136,6 +144,7 @@ echo "vsd_mr_v = $&vsd_mr"
 echo "vsd_pair_v = $&vsd_d2"
 echo "vds_cascode_v = $&vds_c2"
 echo "vce_q2_v = $&vce_q2"
+echo "ref_v = $&ref_v"
 
 * core current left 10 us after disable
 meas tran ve_off find v(xcore.ve) at=$&tstop

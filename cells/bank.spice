@@ -2,10 +2,7 @@
 * bank.spice  Survivor bank, eight unit pairs and boot pair
 * ---------------------------------------------------------------------------
 
-* The bank has no ground pin, so NMOS bulks and wire loads go to the
-* global substrate node 0.
-
-.subckt bank vdda sc vg sl sr tail_a tail_b xa xb ya yb
+.subckt bank vdda vss sc vg sl sr tail_a tail_b xa xb ya yb
 + s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b s7 s7b s8 s8b
 + a0 a0b a1 a1b a2 a2b a3 a3b a4 a4b a5 a5b a6 a6b a7 a7b
 + b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b b6 b6b b7 b7b
@@ -14,27 +11,24 @@
 * Pair 0
 * ---------------------------------------------------------------------------
 
-XD1_0 d1_0 vg p0 p0 sg13_hv_pmos w=15.5u l=10u ng=1 as=5.27p ad=5.27p ps=31.7u pd=31.7u  ; 155 um2, mirror-error sigma 0.23% at 4 uA
+XD1_0 d1_0 vg p0 p0 sg13_hv_pmos w=15.5u l=10u ng=1 as=5.27p ad=5.27p ps=31.7u pd=31.7u  ; 155 um2, mirror-error sigma about 0.25% at 4 uA
 XD2_0 d2_0 vg p0 p0 sg13_hv_pmos w=15.5u l=10u ng=1 as=5.27p ad=5.27p ps=31.7u pd=31.7u
 XMs0a p0 a0 m0 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 8 uA through both, about 3 mV
 XMs0b m0 b0 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta0 p0 a0b tail_a p0 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb0 p0 b0b tail_b p0 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl0n d1_0 s0 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1/1 TG, under 10 mV at 4 uA
+XMsl0n d1_0 s0 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1/1 TG, under 10 mV at 4 uA
 XMsl0p d1_0 s0b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr0n d2_0 s0 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr0n d2_0 s0 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr0p d2_0 s0b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa0n d1_0 a0 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa0n d1_0 a0 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa0p d1_0 a0b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab0n d2_0 a0 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab0n d2_0 a0 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab0p d2_0 a0b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba0n d1_0 b0 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba0n d1_0 b0 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba0p d1_0 b0b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb0n d2_0 b0 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb0n d2_0 b0 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb0p d2_0 b0b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw0a d1_0 0 15f  ; wire, est.
-Cw0b d2_0 0 15f  ; wire, est.
-Cw0c p0 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 1
@@ -46,21 +40,18 @@ XMs1a p1 a1 m1 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 XMs1b m1 b1 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta1 p1 a1b tail_a p1 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb1 p1 b1b tail_b p1 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl1n d1_1 s1 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl1n d1_1 s1 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl1p d1_1 s1b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr1n d2_1 s1 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr1n d2_1 s1 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr1p d2_1 s1b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa1n d1_1 a1 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa1n d1_1 a1 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa1p d1_1 a1b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab1n d2_1 a1 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab1n d2_1 a1 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab1p d2_1 a1b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba1n d1_1 b1 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba1n d1_1 b1 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba1p d1_1 b1b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb1n d2_1 b1 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb1n d2_1 b1 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb1p d2_1 b1b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw1a d1_1 0 15f  ; wire, est.
-Cw1b d2_1 0 15f  ; wire, est.
-Cw1c p1 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 2
@@ -72,21 +63,18 @@ XMs2a p2 a2 m2 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 XMs2b m2 b2 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta2 p2 a2b tail_a p2 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb2 p2 b2b tail_b p2 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl2n d1_2 s2 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl2n d1_2 s2 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl2p d1_2 s2b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr2n d2_2 s2 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr2n d2_2 s2 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr2p d2_2 s2b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa2n d1_2 a2 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa2n d1_2 a2 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa2p d1_2 a2b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab2n d2_2 a2 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab2n d2_2 a2 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab2p d2_2 a2b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba2n d1_2 b2 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba2n d1_2 b2 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba2p d1_2 b2b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb2n d2_2 b2 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb2n d2_2 b2 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb2p d2_2 b2b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw2a d1_2 0 15f  ; wire, est.
-Cw2b d2_2 0 15f  ; wire, est.
-Cw2c p2 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 3
@@ -98,21 +86,18 @@ XMs3a p3 a3 m3 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 XMs3b m3 b3 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta3 p3 a3b tail_a p3 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb3 p3 b3b tail_b p3 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl3n d1_3 s3 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl3n d1_3 s3 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl3p d1_3 s3b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr3n d2_3 s3 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr3n d2_3 s3 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr3p d2_3 s3b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa3n d1_3 a3 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa3n d1_3 a3 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa3p d1_3 a3b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab3n d2_3 a3 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab3n d2_3 a3 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab3p d2_3 a3b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba3n d1_3 b3 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba3n d1_3 b3 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba3p d1_3 b3b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb3n d2_3 b3 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb3n d2_3 b3 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb3p d2_3 b3b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw3a d1_3 0 15f  ; wire, est.
-Cw3b d2_3 0 15f  ; wire, est.
-Cw3c p3 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 4
@@ -124,21 +109,18 @@ XMs4a p4 a4 m4 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 XMs4b m4 b4 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta4 p4 a4b tail_a p4 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb4 p4 b4b tail_b p4 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl4n d1_4 s4 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl4n d1_4 s4 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl4p d1_4 s4b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr4n d2_4 s4 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr4n d2_4 s4 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr4p d2_4 s4b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa4n d1_4 a4 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa4n d1_4 a4 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa4p d1_4 a4b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab4n d2_4 a4 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab4n d2_4 a4 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab4p d2_4 a4b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba4n d1_4 b4 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba4n d1_4 b4 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba4p d1_4 b4b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb4n d2_4 b4 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb4n d2_4 b4 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb4p d2_4 b4b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw4a d1_4 0 15f  ; wire, est.
-Cw4b d2_4 0 15f  ; wire, est.
-Cw4c p4 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 5
@@ -150,21 +132,18 @@ XMs5a p5 a5 m5 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 XMs5b m5 b5 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta5 p5 a5b tail_a p5 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb5 p5 b5b tail_b p5 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl5n d1_5 s5 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl5n d1_5 s5 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl5p d1_5 s5b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr5n d2_5 s5 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr5n d2_5 s5 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr5p d2_5 s5b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa5n d1_5 a5 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa5n d1_5 a5 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa5p d1_5 a5b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab5n d2_5 a5 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab5n d2_5 a5 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab5p d2_5 a5b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba5n d1_5 b5 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba5n d1_5 b5 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba5p d1_5 b5b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb5n d2_5 b5 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb5n d2_5 b5 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb5p d2_5 b5b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw5a d1_5 0 15f  ; wire, est.
-Cw5b d2_5 0 15f  ; wire, est.
-Cw5c p5 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 6
@@ -176,21 +155,18 @@ XMs6a p6 a6 m6 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 XMs6b m6 b6 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta6 p6 a6b tail_a p6 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb6 p6 b6b tail_b p6 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl6n d1_6 s6 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl6n d1_6 s6 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl6p d1_6 s6b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr6n d2_6 s6 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr6n d2_6 s6 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr6p d2_6 s6b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa6n d1_6 a6 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa6n d1_6 a6 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa6p d1_6 a6b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab6n d2_6 a6 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab6n d2_6 a6 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab6p d2_6 a6b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba6n d1_6 b6 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba6n d1_6 b6 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba6p d1_6 b6b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb6n d2_6 b6 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb6n d2_6 b6 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb6p d2_6 b6b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw6a d1_6 0 15f  ; wire, est.
-Cw6b d2_6 0 15f  ; wire, est.
-Cw6c p6 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 7
@@ -202,21 +178,18 @@ XMs7a p7 a7 m7 sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 XMs7b m7 b7 sc sc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMta7 p7 a7b tail_a p7 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtb7 p7 b7b tail_b p7 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMsl7n d1_7 s7 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl7n d1_7 s7 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl7p d1_7 s7b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr7n d2_7 s7 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr7n d2_7 s7 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr7p d2_7 s7b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaa7n d1_7 a7 xa 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMaa7n d1_7 a7 xa vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaa7p d1_7 a7b xa vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMab7n d2_7 a7 xb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMab7n d2_7 a7 xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMab7p d2_7 a7b xb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMba7n d1_7 b7 ya 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMba7n d1_7 b7 ya vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMba7p d1_7 b7b ya vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbb7n d2_7 b7 yb 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb7n d2_7 b7 yb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb7p d2_7 b7b yb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw7a d1_7 0 15f  ; wire, est.
-Cw7b d2_7 0 15f  ; wire, est.
-Cw7c p7 0 20f  ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Pair 8, boot
@@ -224,25 +197,9 @@ Cw7c p7 0 20f  ; wire, est.
 
 XD1_8 d1_8 vg sc sc sg13_hv_pmos w=15.5u l=10u ng=1 as=5.27p ad=5.27p ps=31.7u pd=31.7u  ; same as a unit pair
 XD2_8 d2_8 vg sc sc sg13_hv_pmos w=15.5u l=10u ng=1 as=5.27p ad=5.27p ps=31.7u pd=31.7u
-XMsl8n d1_8 s8 sl 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsl8n d1_8 s8 sl vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsl8p d1_8 s8b sl vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsr8n d2_8 s8 sr 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsr8n d2_8 s8 sr vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsr8p d2_8 s8b sr vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw8a d1_8 0 15f  ; wire, est.
-Cw8b d2_8 0 15f  ; wire, est.
-
-* ---------------------------------------------------------------------------
-* Bus wires
-* ---------------------------------------------------------------------------
-
-Cb_vg vg 0 60f  ; wire, est.
-Cb_sl sl 0 60f  ; wire, est.
-Cb_sr sr 0 60f  ; wire, est.
-Cb_xa xa 0 60f  ; wire, est.
-Cb_xb xb 0 60f  ; wire, est.
-Cb_ya ya 0 60f  ; wire, est.
-Cb_yb yb 0 60f  ; wire, est.
-Cb_tail_a tail_a 0 60f  ; wire, est.
-Cb_tail_b tail_b 0 60f  ; wire, est.
 
 .ends bank

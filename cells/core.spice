@@ -2,7 +2,7 @@
 * core.spice  Brokaw PTAT cell with cascodes
 * ---------------------------------------------------------------------------
 
-.subckt core vdda vss en_h en_hb cl cr vg vb
+.subckt core vdda vss en_h en_hb cl cr vg vb vamp
 
 * ---------------------------------------------------------------------------
 * Bipolar pair, 1:8
@@ -39,7 +39,7 @@ XR2  ve  vss vss rppd w=10u l=258u b=0  ; R2, one segment
 
 XMc1 cl vcas c1 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; weak inversion, low Vdsat
 XMc2 cr vcas c2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-Rtie cr vg 10  ; wire, est.
+XRtie cr vg vss rppd w=2u l=0.5u b=0  ; gate-bus tie, about 100 Ohm, no DC current
 
 * ---------------------------------------------------------------------------
 * Cascode bias, referred to the emitters
@@ -59,8 +59,8 @@ XMna na   na    vss  vss  sg13_hv_nmos w=2u   l=4u   ng=1 as=0.68p ad=0.68p ps=4
 XMnb vamp na    vss  vss  sg13_hv_nmos w=2u   l=4u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCc  vb   cl    cap_cmim w=30u l=30u  ; Miller capacitor around Q1
 
-* The loop bench breaks the loop here by giving Rvb a large AC resistance.
-Rvb  vamp vb    100  ; wire, est.
+* vamp drives the bases through the level above, which joins vamp and vb,
+* so the loop bench can break the loop outside the cell.
 
 * ---------------------------------------------------------------------------
 * Off state and hand-over at en
@@ -99,29 +99,5 @@ XCh  live vss   cap_cmim w=5u l=5u  ; about 40 fF against the drag of vg through
 XMg1 hold en_h  vdda vdda sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; sets hold while disabled
 XMg2 hold live  vss  vss  sg13_hv_nmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; weak, so the release takes several time steps
 XCg  hold vss   cap_cmim w=5u l=5u  ; about 40 fF, with XMg2 spreads the release over about 0.1 us
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-Cw1 cl   vss 20f  ; wire, est.
-Cw2 cr   vss 20f  ; wire, est.
-Cw3 vb   vss 30f  ; wire, est.
-Cw4 vcas vss 10f  ; wire, est.
-
-
-* Local wire, 2 fF on every other internal node. Nodes between series
-* devices are otherwise under a femtofarad and stall the whole-IP transient.
-Cl_c1 c1 vss 2f
-Cl_ve ve vss 2f
-Cl_c2 c2 vss 2f
-Cl_e2 e2 vss 2f
-Cl_r1m r1m vss 2f
-Cl_tail tail vss 2f
-Cl_na na vss 2f
-Cl_vamp vamp vss 2f
-Cl_hold hold vss 2f
-Cl_live live vss 2f
-Cl_lref lref vss 2f
 
 .ends core

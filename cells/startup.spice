@@ -11,42 +11,93 @@
 XMs1 nd   sc    xs1  vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; two in series, 1/133 of Mr, 60 nA at Mr density
 XMs5 xs1  sc    vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMs2 nd   nd    vss  vss  sg13_hv_nmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3 dead nd    vss  vss  sg13_hv_nmos w=4u   l=4u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2:1, twice the pull-up at vdda max
-XMs4 ok   nd    vss  vss  sg13_hv_nmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 against the stack's 1:3
+XMs3 dead nd    vss  vss  sg13_hv_nmos w=4u   l=4u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2:1, twice the dead pull-up at vdda max
 
 * ---------------------------------------------------------------------------
-* Supply threshold stack
+* Dead-sense bias stack
 * ---------------------------------------------------------------------------
 
-* The stack copies the core's own path, Mr and one pair device, and adds
-* I*R. ok rises when the stack carries three times the core copy, at
-* vdda = Vsg(Mr) + Vsg(pair) + 6.5 dVbe. That follows the core's drop-out
-* over the corners, which is highest at fast_hot where I is largest.
-* Below the threshold a starved core still gives about as much copy
-* current as the stack, three times what the ok pull-up can take.
-XMu1 u1   u1    vdda vdda sg13_hv_pmos w=0.5u  l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; Mr density at 0.18 uA
-XMu2 u2   u2    u1   u1   sg13_hv_pmos w=0.7u  l=10u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u ; pair density, own well
-XRu0 u2   ru0   vss rppd w=0.5u l=385u b=0  ; 2.0 MOhm in ten segments, I*R = 6.5 dVbe
-XRu1 ru0  ru1   vss rppd w=0.5u l=385u b=0
-XRu2 ru1  ru2   vss rppd w=0.5u l=385u b=0
-XRu3 ru2  ru3   vss rppd w=0.5u l=385u b=0
-XRu4 ru3  ru4   vss rppd w=0.5u l=385u b=0
-XRu5 ru4  ru5   vss rppd w=0.5u l=385u b=0
-XRu6 ru5  ru6   vss rppd w=0.5u l=385u b=0
-XRu7 ru6  ru7   vss rppd w=0.5u l=385u b=0
-XRu8 ru7  ru8   vss rppd w=0.5u l=385u b=0
-XRu9 ru8  ru9   vss rppd w=0.5u l=385u b=0
-XMu3 ru9  en_h  vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stack off while disabled, under 1 mV drop
+* The stack runs without core current, so it can hold dead high before the
+* core starts. It sets no supply threshold.
+XMu1  u1   u1   vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long diodes, no current below two thresholds
+XMu2  u2   u2   u1   u1   sg13_hv_pmos w=0.7u l=10u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
+XRu0  u2   ru0  vss  rppd w=0.5u l=385u b=0  ; 4.0 MOhm in 20 segments, keeps the start-up under 1 uA at fast_hot with the ref branch
+XRu1  ru0  ru1  vss  rppd w=0.5u l=385u b=0
+XRu2  ru1  ru2  vss  rppd w=0.5u l=385u b=0
+XRu3  ru2  ru3  vss  rppd w=0.5u l=385u b=0
+XRu4  ru3  ru4  vss  rppd w=0.5u l=385u b=0
+XRu5  ru4  ru5  vss  rppd w=0.5u l=385u b=0
+XRu6  ru5  ru6  vss  rppd w=0.5u l=385u b=0
+XRu7  ru6  ru7  vss  rppd w=0.5u l=385u b=0
+XRu8  ru7  ru8  vss  rppd w=0.5u l=385u b=0
+XRu9  ru8  ru9  vss  rppd w=0.5u l=385u b=0
+XRu10 ru9  ru10 vss  rppd w=0.5u l=385u b=0
+XRu11 ru10 ru11 vss  rppd w=0.5u l=385u b=0
+XRu12 ru11 ru12 vss  rppd w=0.5u l=385u b=0
+XRu13 ru12 ru13 vss  rppd w=0.5u l=385u b=0
+XRu14 ru13 ru14 vss  rppd w=0.5u l=385u b=0
+XRu15 ru14 ru15 vss  rppd w=0.5u l=385u b=0
+XRu16 ru15 ru16 vss  rppd w=0.5u l=385u b=0
+XRu17 ru16 ru17 vss  rppd w=0.5u l=385u b=0
+XRu18 ru17 ru18 vss  rppd w=0.5u l=385u b=0
+XRu19 ru18 ru19 vss  rppd w=0.5u l=385u b=0
+XMu3  ru19 en_h vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stack off while disabled, under 1 mV drop
 
-* ok pull-up, a third of the stack current
-XMv1 ok   u1    v1   vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; three XMu1 in series, 1:3
-XMv2 v1   u1    v2   vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMv3 v2   u1    vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---------------------------------------------------------------------------
+* Headroom reference
+* ---------------------------------------------------------------------------
 
-* At low supply every current here is a few nA and the comparisons mean
-* nothing, so ok rests low on its own capacitor.
-XCo  ok   vss   cap_cmim w=8u l=8u  ; about 100 fF
-XMo1 ok   en_hb vss  vss  sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; supply not yet good while disabled
+* The core regulates once vg, which is also the Q2 cascode drain, clears
+* the emitters, Vce and the cascode's saturation. That level is PTAT and
+* nearly the same at every process, so the threshold is taken on vg itself
+* and the supply never enters it. ref is a copy of the core current in
+* rppd, a fixed multiple of dVbe.
+XMr1  ref  sc   xr1  vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; seven in series, 1/70 of Mr, 0.4 mV sigma for the stack
+XMr2  xr1  sc   xr2  vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr3  xr2  sc   xr3  vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr4  xr3  sc   xr4  vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5  xr4  sc   xr5  vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6  xr5  sc   xr6  vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr7  xr6  sc   vdda vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRr0  ref  rr0  vss  rppd w=0.5u l=385u b=0  ; 2.4 MOhm in 12 segments, ref = 5.1 dVbe, ready midway between drop-out and 3.0 V at ss, 125 C
+XRr1  rr0  rr1  vss  rppd w=0.5u l=385u b=0
+XRr2  rr1  rr2  vss  rppd w=0.5u l=385u b=0
+XRr3  rr2  rr3  vss  rppd w=0.5u l=385u b=0
+XRr4  rr3  rr4  vss  rppd w=0.5u l=385u b=0
+XRr5  rr4  rr5  vss  rppd w=0.5u l=385u b=0
+XRr6  rr5  rr6  vss  rppd w=0.5u l=385u b=0
+XRr7  rr6  rr7  vss  rppd w=0.5u l=385u b=0
+XRr8  rr7  rr8  vss  rppd w=0.5u l=385u b=0
+XRr9  rr8  rr9  vss  rppd w=0.5u l=385u b=0
+XRr10 rr9  rr10 vss  rppd w=0.5u l=385u b=0
+XRr11 rr10 vss  vss  rppd w=0.5u l=385u b=0
+
+* ---------------------------------------------------------------------------
+* vg against ref
+* ---------------------------------------------------------------------------
+
+* vg drives gates only, because current taken from it unbalances the
+* mirror. The pair sits in the vdda well: with the wells on the tail, the
+* tail had to charge them from a few nA at turn-on and sense stayed low
+* for 20 us.
+XMt1 tail sc    xt1  vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; four in series, 1/266 of Mr, off with a dead core
+XMt2 xt1  sc    xt2  vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMt3 xt2  sc    xt3  vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMt4 xt3  sc    vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMa  mir  ref   tail vdda sg13_hv_pmos w=2u   l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 mV sigma
+XMb  sense vg   tail vdda sg13_hv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2:1, so equal inputs read not good
+XMm1 mir  mir   vss  vss  sg13_hv_nmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2.5 mV sigma, the largest offset term
+XMm2 sense mir  vss  vss  sg13_hv_nmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ok output
+XMq1 ok   sc    xq1  vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; four in series, 1/266 of Mr, so ok cannot rise without core current
+XMq2 xq1  sc    xq2  vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMq3 xq2  sc    xq3  vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMq4 xq3  sc    vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMg  ok   sense vss  vss  sg13_hv_nmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMm2, sinks the whole tail current once sense is high
+XMe  ok   en_hb vss  vss  sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; not good while disabled
+XMf  ok   dead  vss  vss  sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; nor while the core is dead
+XCk  ok   vss   cap_cmim w=4u l=4u  ; about 25 fF, ok rests low while nothing conducts
 
 * ---------------------------------------------------------------------------
 * Live-core sense
@@ -103,6 +154,8 @@ XMi2 ready rb    vss  vss  sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=
 Cw1 dead  vss 10f  ; wire, est.
 Cw3 ok    vss 10f  ; wire, est.
 Cw4 ready vss 20f  ; wire, est.
+Cw5 ref   vss 20f  ; wire, est.
+Cw6 sense vss 5f   ; wire, est.
 
 
 * Local wire, 2 fF on every other internal node. Nodes between series
@@ -111,8 +164,20 @@ Cl_nd nd vss 2f
 Cl_xs1 xs1 vss 2f
 Cl_u1 u1 vss 2f
 Cl_u2 u2 vss 2f
-Cl_v1 v1 vss 2f
-Cl_v2 v2 vss 2f
+Cl_xr1 xr1 vss 2f
+Cl_xr2 xr2 vss 2f
+Cl_xr3 xr3 vss 2f
+Cl_xr4 xr4 vss 2f
+Cl_xr5 xr5 vss 2f
+Cl_xr6 xr6 vss 2f
+Cl_tail tail vss 2f
+Cl_xt1 xt1 vss 2f
+Cl_xt2 xt2 vss 2f
+Cl_xt3 xt3 vss 2f
+Cl_mir mir vss 2f
+Cl_xq1 xq1 vss 2f
+Cl_xq2 xq2 vss 2f
+Cl_xq3 xq3 vss 2f
 Cl_w2 w2 vss 2f
 Cl_w3 w3 vss 2f
 Cl_w4 w4 vss 2f

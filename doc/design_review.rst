@@ -17,7 +17,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - A new pair's gates swing from vdda to vg at each P4, kicking about 2 pC onto vg, so the mirror turns off for about 0.4 us, and with the diode on Q1's branch the core cannot start.
      - blocking
      - Every gate stays on vg; a parked pair has its source on sc and its drains open; the mirror diode is on Q2's branch.
-     - Bench p4_step: the core current is back within 0.04% (0.031, 0.029 and 0.037% at typical, slow_cold and fast_hot). The vg step is 78, 64 and 79 mV, not the 15 mV planned, because the bench's stand-in tails charge from their floating level when a pair is connected. In the whole IP the search bench at typical (``signoff sim signoff/tutsen.toml search --corner typical``) gives a vg step of 50.5 mV and the core current back within 0.047% after a P4. The step is still larger than planned and no other corner has run to done, so it stays open in signoff/pending.
+     - Bench p4_step: the core current is back within 0.04% (0.031, 0.029 and 0.037% at typical, slow_cold and fast_hot). The vg step is 78, 64 and 79 mV, not the 15 mV planned, because the bench's stand-in tails charge from their floating level when a pair is connected. In the whole IP with the extracted core and bank, the search bench at typical (``signoff sim signoff/tutsen.toml search --corner typical``) gives a vg step of 29.6 mV and the core current back within 0.042% after a P4. The step is still twice the plan, so it stays open in signoff/pending.
    * - DR2
      - nf = 1.018 with tnf = 1.5e-4 per K makes ΔVbe non-PTAT, so a line through 0 K reads +5.9 C at 125 C.
      - blocking
@@ -27,7 +27,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - About 550 devices over a 320 us search may cost far more CPU than assumed, so the sign-off run overruns.
      - blocking
      - One search per corner and seed, reads in the same run, selects held after done, clocks stopped where nothing is clocked.
-     - One typical search with its three force reads costs 18.9 CPU-min of ngspice analysis time in the CI run at commit f411fdf, with seven runs beside it, and 16.0 CPU-min with up to seven (``signoff sim``), against the 10 CPU-min budget; one search at fast_hot costs 18.5 CPU-min; the runs at the other corners and with mismatch stop with "timestep too small" before done (whole-IP design notes, Section 14). The whole CI run took 31.8 min of wall time and 184 CPU-min on 8 cores. Open in signoff/pending.
+     - One typical search with its three force reads costs 18.9 CPU-min of ngspice analysis time in the CI run at commit f411fdf, with seven runs beside it, and 16.0 CPU-min with up to seven (``signoff sim``), against the 10 CPU-min budget; one search at fast_hot costs 18.5 CPU-min; the runs at the other corners and with mismatch stop with "timestep too small" before done (whole-IP design notes, Section 14). The whole CI run took 31.8 min of wall time and 184 CPU-min on 8 cores. With the extracted core and bank a typical search costs 22.7 CPU-min, and the full sign-off run made by hand before CI spent 56 min in its spec check, because slow_cold and two mismatch samples now run to their end. Open in signoff/pending.
    * - DR4
      - Latches sampling in the 1.2 V domain against shifted DEM edges cut the last DEM half-period, which leaves 0.2 to 0.4% of I of offset at 3 sigma of the load mirror.
      - major
@@ -56,8 +56,8 @@ The plan was reviewed twice before and during the first design work, each time b
    * - DR9
      - On a 1 ms vdda ramp with en high, ready rises when sc leaves vdda at about 2 V, and the search runs before the core and comparator can regulate, so a 3-sigma pair may be kept.
      - major
-     - ready is the AND of a live core, a supply threshold that follows the core's own two gate drops plus a PTAT voltage, and en.
-     - Bench startup at ramp_s = 1 ms prints the vdda at which ready rises: 2.947, 2.885 and 3.100 V against the core's 0.2% drop-out at 2.633, 2.574 and 2.811 V (typical, slow_cold, fast_hot). The whole-IP search during a 1 ms ramp is not run yet and stays in signoff/pending.
+     - ready is the AND of a live core, a supply threshold and en. The threshold first followed the core's own two gate drops plus a PTAT voltage, and since DR15 it compares vg with a copy of the core current.
+     - Row ready_margin, bench startup at ramp_s = 1 ms: ready rises 0.037 V or more above the supply at which the core regulates within 0.2% (full sign-off run made by hand before CI). The whole-IP search during a 1 ms ramp is not run yet and stays in signoff/pending.
    * - DR10
      - An inverting level_down for ready reads 1 while vdda is absent, so the controller searches a dead core and keeps pair 0.
      - major
@@ -67,17 +67,17 @@ The plan was reviewed twice before and during the first design work, each time b
      - DEM swapping on both clock edges cancels the load mirror's error only at an exact 50% duty cycle; a 45/55 clock leaves 0.2% of I.
      - major
      - The DEM state is bit 0 of a position counter stepped on rising edges only, so each state lasts one clk_dem period.
-     - Bench comparator (4 correct with ±3 sigma on the load mirror). A run with a 45/55 clock is not made yet and stays in signoff/pending.
+     - Own row comparator_duty: bench comparator with clk_dem at 45% and 55% duty at slow_cold, 4 correct on the schematic bank and 3 on the extracted bank (listed in signoff/pending with comparator_decision). The same runs at typical and fast_hot gave 4 correct and thresholds of +0.015% and +0.030%, unchanged from 50% (``signoff sim ... comparator --at duty=0.45,0.55``, comparator design notes).
    * - DR12
      - window and clk_dem reach the comparator through separate shifters, so the order at the edge that ends P1 is left to delay and mismatch.
      - major
      - The controller changes window only on clk_dem falling edges, so it is stable at every shifted rising edge.
-     - Controller bench checks that window moves only on falling edges. A run with the shifter delays skewed both ways is not made yet and stays in signoff/pending.
+     - Controller bench checks that window moves only on falling edges. Own row comparator_skew: bench comparator with window 50 ns before and after its clk_dem edge through the real shifters at slow_cold, 4 correct on the schematic bank and 3 on the extracted bank (listed in signoff/pending); typical and fast_hot gave the same by hand (``--at window_skew_ns=-50,50``).
    * - DR13
      - The temperature-error row is set on the extracted core, but the only configuration is of kind models, so wire in Q1's emitter path (100 Ohm costs about 2.9 C) is never seen.
      - major
      - A configuration of kind analog for the drawn core and bank, with DRC, LVS and the search bench on its extracted netlist.
-     - Not built: the core is not drawn yet. Listed in signoff/pending.
+     - The core and the bank are drawn by layout/draw.py. signoff/core.toml (core_phase_margin on the extracted core, worst 69.4 deg) and signoff/bank.toml (pair_sigma on the extracted bank, 300 samples, worst 0.312% at slow_cold against 0.345%) pass DRC, LVS and extraction, and signoff/tutsen.toml simulates both cells from their extractions in every bench. The extraction writes npn13G2 without selft=0, so the extracted core runs with the kit's self-heating on (layout design notes).
    * - DR14
      - No row holds the 1.2 V collector-emitter limit, and a fixed cascode bias lets Vce reach 1.3 V during a 1 us ramp.
      - major
@@ -86,20 +86,20 @@ The plan was reviewed twice before and during the first design work, each time b
    * - DR15
      - The start-up's supply threshold is Vsg + Vsg + 6.5 ΔVbe of its replica stack, and at a slow process the Vsg sum rises with temperature: at ss, 3.0 V, 125 C ready never rises, so the search never runs and the core stays on the untested boot pair.
      - blocking
-     - Not fixed yet. The threshold must follow the core's own regulation at every temperature.
-     - Bench startup at 1 ms with temperature -40, 27 and 125 C at every corner, an own row that ready rises at vdda of at most 3.0 V, and one whole-IP search at ss, 3.0 V, 125 C. Not run yet and listed in signoff/pending.
+     - ok is now decided on vg, the core's own cascode headroom, against ref, a 1/70 copy of the core current in 2.4 MOhm of rppd (5.1 ΔVbe). The vg that regulation needs is PTAT and the same at every process within 13 mV, so vdda and the PMOS thresholds drop out of the threshold (start-up design notes).
+     - Own row dr15_ready_supply (startup.ready_vdda_v at most 3.0 V, 1 ms ramp, -40, 27 and 125 C at every corner): 2.428 to 2.958 V, worst at slow_cold and 125 C, with ready_margin 0.029 to 0.053 V (``signoff sim`` of bench startup, schematic). Five mismatch samples at slow_cold and fast_hot reached 2.9927 V at worst. The whole-IP search at ss, 3.0 V and 125 C ran to done with code 001, t_valid 157.3 us and 0.93 C of error, in the full sign-off run made by hand before CI, which then held it as row dr15_hot_search; the row was taken out of CI afterwards for its 25 CPU-min.
    * - DR16
      - The comparator bench holds I at 4 uA at every corner, while the IP's core current is 2.9 uA at slow_cold and 6.0 uA at fast_hot, its pairs lack the bank's switches, and sc sees 2 pF instead of the output mirror's gates.
      - minor (bench)
-     - Not fixed yet. The bench is to be fed from the corner's core current, with bank-size pairs behind one bank unit's switches and sc loaded as in the IP.
-     - comparator_decision rerun at every corner. Listed in signoff/pending.
+     - The bench takes I from a replica npn13G2 1:8 pair and one rppd segment at the corner (4.113, 2.905 and 6.033 uA, within 0.3% of the real core), feeds bank pairs 0 and 1 and the boot pair through the bank's own switches and the swap cell, loads sc with the output block and the buffer, and scales the 0.2% step with I.
+     - comparator_decision and comparator_threshold at every corner: on the schematic bank 4 correct and +0.015%, +0.015% and +0.030% (typical, slow_cold, fast_hot), with a slow_cold swing of 21.2 mV against 29.3 mV in the old bench. On the extracted bank, as signed off, slow_cold makes 3 of 4 decisions, and comparator_decision, comparator_duty and comparator_skew stand in signoff/pending (comparator design notes, Section 9).
    * - DR17
      - buffer_loop biases the buffer from a fixed 8 uA, not from the core's PTAT 2I. A loop broken by a series voltage source gave 73.7, 84.1 and 68.4 degrees against the bench's 71.3, 79.6 and 65.9, so the inductor break is the pessimistic one.
      - minor (bench)
-     - Not fixed yet. The bias is to be a PTAT 2I at each corner, read at -40 and 125 C too.
-     - buffer_phase_margin at every corner and both temperature ends. Listed in signoff/pending.
+     - buffer_loop biases the buffer from the real core's 2I through Mr, on the boot pair. The inductor break stays.
+     - buffer_phase_margin at every corner and own row buffer_margin_temp at -40 and 125 C: 63.9 to 77.3 deg, worst at fast_hot and 125 C (buffer design notes).
    * - DR18
      - At en the core's high-impedance nodes floated and were kicked below ground (t1 -0.79 V, tail -0.47 V), while the start-up pulled vg down at about 0.4 V/us, so the whole-IP search needed 5 ns steps and cost 38 CPU-min.
      - major
      - The tail and cascode-bias enable switches are gone (vg at vdda cuts those branches), and vg and the tail are held at vdda, vb, vcas, the collectors and the load-mirror node at 0 V while disabled. They stay held after en until a detector sees vg two thresholds below vdda, and cl follows cr until then. The start-up's kick is a fading current of about 5 uA. The comparator's decision-stage supply is held at vss while disabled.
-     - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). One search at typical costs 16.0 CPU-min (DR3).
+     - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). One search at typical costs 22.7 CPU-min with the extracted core and bank (DR3). The mismatch samples still stop while the comparator's decision chain crosses mid-rail (whole-IP design notes, Section 15).

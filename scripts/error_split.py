@@ -275,6 +275,61 @@ def format_sweep(rows):
 
 
 # ---------------------------------------------------------------------------
+# npn13G2 unit arrays
+# ---------------------------------------------------------------------------
+
+ARRAY_CORNERS = (("typical", 27), ("slow_cold", -40), ("fast_hot", 125))
+ARRAY_FIGURES = ("dvbe_mv",)
+READ_TEMPERATURES = (-40, 27, 125)
+
+
+def array_errors(nominal_mv, sample_mv, celsius):
+    """Temperature error of each sample's dVbe against the corner's own without mismatch."""
+    if nominal_mv <= 0:
+        raise ValueError("the dVbe without mismatch must be positive")
+    return [ptat_to_celsius(value / nominal_mv - 1, celsius) for value in sample_mv]
+
+
+def array_row(variant, corner, celsius, nominal_mv, sample_mv):
+    if len(sample_mv) < 2:
+        raise ValueError(f"{variant} at {corner}: need at least two seeds")
+    errors = array_errors(nominal_mv, sample_mv, celsius)
+    hot = array_errors(nominal_mv, sample_mv, max(READ_TEMPERATURES))
+    worst = max(hot, key=abs)
+    return {"variant": variant, "corner": corner, "seeds": len(errors), "nominal_mv": nominal_mv,
+            "mean": statistics.mean(errors), "sigma": statistics.stdev(errors),
+            "sigma_hot": statistics.stdev(hot), "worst_hot": worst}
+
+
+def array_rows(folder):
+    folder = Path(folder)
+    variants = sorted(path.name for path in folder.iterdir() if (path / "core.spice").is_file())
+    if not variants:
+        raise ValueError(f"{folder}: no variant folders")
+    rows = []
+    for variant in variants:
+        for corner, celsius in ARRAY_CORNERS:
+            base = folder / variant / corner
+            nominal = read_log(base / "0" / "run.log", ARRAY_FIGURES)["dvbe_mv"]
+            seeds = sorted((path for path in base.iterdir() if path.name != "0"), key=lambda path: int(path.name))
+            samples = [read_log(path / "run.log", ARRAY_FIGURES)["dvbe_mv"] for path in seeds]
+            rows.append(array_row(variant, corner, celsius, nominal, samples))
+    return rows
+
+
+def format_arrays(rows):
+    lines = [f"Core dVbe with npn13G2 unit arrays, HBT mismatch only, {DIAGNOSTIC}", "",
+             "| Q1:Q2 units | Corner | Seeds | dVbe without mismatch (mV) | Mean (C) | 1 sigma (C) "
+             "| 1 sigma at 125 C (C) | Worst seed at 125 C (C) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['variant'].replace('_', ':')} | {row['corner']} | {row['seeds']} "
+                     f"| {row['nominal_mv']:.3f} | {row['mean']:+.2f} | {row['sigma']:.2f} "
+                     f"| {row['sigma_hot']:.2f} | {row['worst_hot']:+.2f} |")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
@@ -285,13 +340,17 @@ def main(argv=None):
     split.add_argument("folder")
     sweep = sub.add_parser("sweep", help="nine-point HBT sweep from its run logs")
     sweep.add_argument("folder")
+    arrays = sub.add_parser("arrays", help="core dVbe error of each npn13G2 array variant")
+    arrays.add_argument("folder")
     args = parser.parse_args(argv)
 
     try:
         if args.mode == "split":
             text = format_split(split_rows(args.folder))
-        else:
+        elif args.mode == "sweep":
             text = format_sweep(sweep_rows(args.folder))
+        else:
+            text = format_arrays(array_rows(args.folder))
     except (OSError, ValueError) as error:
         print(f"error_split: {error}", file=sys.stderr)
         return 1

@@ -45,8 +45,8 @@ def main(path):
              f".subckt tutsen {ports}"]
     lines += section("Analog blocks")
     lines += ["XSTART vdda vss en_h en_hb sc vg ready_h startup",
-              "XCORE  vdda vss en_h en_hb cl cr vg vb core",
-              f"XBANK  vdda sc vg sl sr tail_a tail_b xa xb ya yb {bank_selects} bank",
+              "XCORE  vdda vss en_h en_hb cl cr vg vb vb core",
+              f"XBANK  vdda vss sc vg sl sr tail_a tail_b xa xb ya yb {bank_selects} bank",
               "XSWAP  vdda vss sl sr cl cr swap_h swap_hb swap",
               "XCMP   vdda vss sc xa xb ya yb tail_a tail_b rev_h rev_hb clk_dem_h clk_dem_hb "
               "window_h window_hb cmp_en_h cmp_en_hb cmp_h comparator",

@@ -252,3 +252,61 @@ def test_sweep_missing_or_garbled_log(tmp_path, capsys):
     (tmp_path / "hbt_typ" / "-40" / "run.log").write_text("dvbe_mv = 55.1\nvout_v = garbage\n")
     assert error_split.main(["sweep", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------------------
+# npn13G2 unit arrays
+# ---------------------------------------------------------------------------
+
+def test_array_errors_known_answer():
+    # 1% above the dVbe without mismatch at 27 C is 3.0015 K
+    assert error_split.array_errors(50.0, [50.5], 27)[0] == pytest.approx(3.0015, abs=1e-3)
+
+
+def test_array_errors_sign():
+    assert error_split.array_errors(50.0, [49.5], 125)[0] == pytest.approx(-3.9815, abs=1e-3)
+
+
+@pytest.mark.parametrize("samples", [[50.2, 49.0], [49.0, 50.2]])
+def test_array_row_worst_both_orders(samples):
+    row = error_split.array_row("4_32", "typical", 27, 50.0, samples)
+    assert row["worst_hot"] == pytest.approx(-0.02 * 398.15, abs=1e-3)
+    assert row["seeds"] == 2
+
+
+def write_array_log(path, text):
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def array_folder(tmp_path, garble=None):
+    folder = tmp_path / "arrays"
+    (folder / "1_8").mkdir(parents=True)
+    (folder / "1_8" / "core.spice").write_text("* core\n")
+    for corner in ("typical", "slow_cold", "fast_hot"):
+        for seed, value in (("0", "55.0"), ("1", "55.5"), ("2", "54.2")):
+            text = f"dvbe_mv = {value}\n"
+            if garble and (corner, seed) == garble[0]:
+                text = garble[1]
+            write_array_log(folder / "1_8" / corner / seed, text)
+    return folder
+
+
+def test_arrays_table(tmp_path, capsys):
+    assert error_split.main(["arrays", str(array_folder(tmp_path))]) == 0
+    text = capsys.readouterr().out
+    assert "| 1:8 | typical | 2 | 55.000 |" in text
+    assert "| 1:8 | fast_hot |" in text
+
+
+@pytest.mark.parametrize("text", ["", "dvbe_mv = nan\n", "dvbe_mv = fifty\n"])
+def test_arrays_bad_log_fails(tmp_path, capsys, text):
+    folder = array_folder(tmp_path, garble=(("slow_cold", "2"), text))
+    assert error_split.main(["arrays", str(folder)]) == 1
+    assert "|" not in capsys.readouterr().out
+
+
+def test_arrays_missing_nominal_fails(tmp_path, capsys):
+    folder = array_folder(tmp_path)
+    (folder / "1_8" / "fast_hot" / "0" / "run.log").unlink()
+    assert error_split.main(["arrays", str(folder)]) == 1

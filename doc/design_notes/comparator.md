@@ -25,18 +25,19 @@ level_up is a cross-coupled shifter with an input inverter on vddd. It is made a
 
 ## 3. Results
 
-The figures below were made by `signoff sim signoff/tutsen.toml BENCH --corner CORNER`, on the schematic, without mismatch samples.
+The comparator bench drives the comparator from the corner's own PTAT current, with bank pairs 0 and 1 on the A and B buses behind their own switches and sc loaded by the output block and the buffer (Section 6). The table lists its figures and those of the level_up bench, on the schematic and without mismatch samples. The comparator figures were made by `signoff sim signoff/tutsen.toml comparator --corner CORNER` on the cells of commit 6fff3de with a 20 um decision-stage header (XMH) that was not kept (Section 6) and with the schematic bank, and the level_up figures by `signoff sim signoff/tutsen.toml level_up --corner CORNER`.
 
 | Bench | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
+| comparator | i_ua (I of the corner) | 4.11 | 2.90 | 6.03 |
 | comparator | correct | 4 | 4 | 4 |
 | comparator | threshold_pct | +0.015 | +0.015 | +0.030 |
-| comparator | swing_mv | 32.1 | 29.3 | 35.6 |
-| comparator | skew_ns | 0.45 | 0.48 | 0.48 |
+| comparator | swing_mv | 33.0 | 21.2 | 53.5 |
+| comparator | skew_ns | 0.50 | 0.54 | 0.52 |
 | level_up | delay_ns | 11.8 | 17.4 | 11.0 |
 | level_up | rest_ok | 1 | 1 | 1 |
 
-The comparator bench costs 58 to 64 s of CPU per corner (five transients of 9.1 us). threshold_pct is bisected to 0.015% of I, so +0.015 means the threshold lies between -0.007 and +0.037. The level_up bench costs about 3 s.
+The comparator bench costs 146 to 156 s of CPU per corner (one operating point and five transients of 9.1 us), above the 2 min planned for it, because the whole bank, the output block and the buffer are now in the deck. threshold_pct is bisected to 0.015% of I, so +0.015 means the threshold lies between -0.007 and +0.037. The level_up bench costs about 3 s.
 
 ## 4. Failures met on the way
 
@@ -56,7 +57,58 @@ The comparator bench costs 58 to 64 s of CPU per corner (five transients of 9.1 
 
 - The residual that follows the load mirror error is about ±9 mV on the integrator at ±3 sigma (about 0.055% of I at typical), just over the 0.05% resolution budget. The four correct decisions hold, but the margin at 0.2% is about 2 to 1.
 - The decision inverters draw about 65 uA while the comparator is enabled (search only). Longer devices cut that current but bring back the lag offset, so a current-limited first stage is the next step.
-- The bench holds I at 4 uA at every corner. In the core I is PTAT (about 5.3 uA at 125 C), so the ripple at fast_hot is somewhat larger than the bench shows.
-- The tails are 8/4 um copies of the bench's sc diode. In the IP they mirror Mr (7 x 7 of 20/10 um), so the test current will differ from 2I by the length difference. It moves only the pairs' operating point.
-- The bench pairs are 12/10 um, while the bank now uses 15.5/10 um. pair_w and pair_l are parameters at the top of the deck.
 - No mismatch samples (--samples) were run, and level_up was not run on a 1 ms ramp through signoff (a hand run at slow_cold and fast_hot gave out under 26 mV and an outb lag under 0.12 V).
+
+## 6. Bench on the corner's current (DR16)
+
+The first comparator bench held I at 4 uA at every corner, with 12/10 um pairs wired straight to the tails and 2 pF on sc. The bench now feeds sc from the output block's Mr, which carries 2I of the corner, and sc also carries the gates of Mo and of the buffer, as in the IP. The pairs under test are pairs 0 and 1 of the bank cell (15.5/10 um) behind their own source, tail and drain switches, with the boot pair on the S bus through the swap cell, and the parked pairs load the buses. The comparator's tails therefore mirror Mr as they do in the IP.
+
+The real core could not be used. With the core and start-up in the deck, the operating point failed at random between the transients (every gmin and source stepping method ending in NaN), and transients that started stopped with "timestep too small" near the strobe, as the whole-IP runs do. The core's two branches are therefore one sink of 2I = ΔVbe/Rseg, set from a replica npn13G2 pair (one unit against eight, 4 uA each) and one rppd segment of R1 at the corner's models and temperature, and both boot pair drains are tied to vg as the diode side is in the core. The boot pair current that this gives (i_ua, the I of the table in Section 3) agrees with the real core's within 0.2%: buffer_loop, which holds the real core, reads 2I of 8.21, 5.79 and 12.05 uA at typical, slow_cold and fast_hot (Section 3 of the buffer notes). The injected 0.2% is taken from i_ua in each run, so it is 8.2 nA at typical, 5.8 nA at slow_cold and 12.1 nA at fast_hot.
+
+The integrator swing for 0.2% of I follows the current. Against the first bench (32.1, 29.3 and 35.6 mV) it is 33.0 mV at typical, 21.2 mV at slow_cold (28% less, as the current predicts) and 53.5 mV at fast_hot. The four decisions stay correct and the threshold stays within +0.030% of I at every corner (Section 3).
+
+A 20 um decision-stage header (XMH) was tried against the whole-IP stops and not kept (whole-IP design notes, Section 15). Behind a 10 Ohm supply source, three slow_cold runs of this bench stopped with "timestep too small" on vdda 35 to 70 ns before a strobe, with the 20 um header and with the 2 um header alike. With 10 pF of decoupling it was the +3 sigma case of the plain run, and with 1 nF the runs at duty 0.45 and at a window skew of +50 ns. A hand run of the first case with a 0.02% larger injection passed that point with the stage supply above 2.976 V, so the stop is numerical and not a supply collapse. The bench supply is now 1 mOhm into 1 nF, and every slow_cold case then ran to its end.
+
+The figures of Sections 3 and 6 to 8 were taken on the schematic bank. Section 9 gives them on the extracted bank.
+
+## 7. Clock duty cycle (DR11)
+
+The DEM state and the reset come from a counter stepped on clk_dem rising edges only, so a duty cycle off 50% moves only the falling edges, which fall inside a DEM state, and window, which the controller moves on falling edges. The bench parameter duty sets the high time of clk_dem and moves window with its falling edge. The table lists the runs at duty 0.45 and 0.55, made by `signoff sim signoff/tutsen.toml comparator --corner CORNER --at duty=0.45,0.55` on the schematic. The typical and fast_hot runs used the 10 Ohm supply of Section 6, the slow_cold runs the final 1 mOhm supply.
+
+| Corner | duty | correct | threshold_pct | swing_mv |
+|---|---|---|---|---|
+| typical | 0.45 | 4 | +0.015 | 33.008 |
+| typical | 0.55 | 4 | +0.015 | 33.009 |
+| slow_cold | 0.45 | 4 | +0.015 | 21.247 |
+| slow_cold | 0.55 | 4 | +0.015 | 21.246 |
+| fast_hot | 0.45 | 4 | +0.030 | 53.492 |
+| fast_hot | 0.55 | 4 | +0.030 | 53.496 |
+
+The swing moves by under 0.01 mV against a 50% clock at the same corner and supply, so the load mirror's error is still cancelled.
+
+## 8. Window skew (DR12)
+
+window and clk_dem reach the comparator through separate level_up shifters, and the counter samples window on the shifted rising edge. Because window moves on clk_dem falling edges, it is 500 ns away from every rising edge. The bench parameter window_skew_ns moves window against the clock at its source, and the table lists the runs at -50 and +50 ns, made by `signoff sim signoff/tutsen.toml comparator --corner CORNER --at window_skew_ns=-50,50` on the schematic, with the supplies as in Section 7.
+
+| Corner | window_skew_ns | correct | threshold_pct | swing_mv |
+|---|---|---|---|---|
+| typical | -50 | 4 | +0.015 | 33.008 |
+| typical | +50 | 4 | +0.015 | 33.008 |
+| slow_cold | -50 | 4 | +0.015 | 21.245 |
+| slow_cold | +50 | 4 | +0.015 | 21.246 |
+| fast_hot | -50 | 4 | +0.030 | 53.494 |
+| fast_hot | +50 | 4 | +0.030 | 53.494 |
+
+With 450 ns left between a window edge and the nearest rising edge, a shifter skew of 50 ns has no effect on any figure.
+
+## 9. Extracted bank
+
+With the bank simulated from its extraction, the A and B buses carry about 263 fF each and the tails about 251 fF, against 40 to 200 fF estimated before. The full sign-off run made by hand before CI (`signoff run signoff/tutsen.toml`, extracted core and bank, every other block from its schematic) gave the following comparator figures.
+
+| Corner | correct | threshold_pct |
+|---|---|---|
+| typical | 4 | +0.015 |
+| slow_cold | 3 | +0.015 |
+| fast_hot | 4 | +0.030 |
+
+At slow_cold the first case (load mirror +3 sigma) ended its first decision 0.4 mV below the reset level and its second 42 mV above it, and the second case (-3 sigma) ended 36 mV below and 6.3 mV above. The residual of the load mirror's error is therefore about +36 and -15 mV on the integrator, as large as the 21 mV swing of 0.2% of I, where the schematic bank left about ±9 mV. The same miss holds at duty 0.45 and 0.55 and at a window skew of ±50 ns. The likely cause, not yet confirmed by a run, is the charge that each DEM edge leaves on the heavier bus nodes. comparator_decision, comparator_duty and comparator_skew stand in signoff/pending until the comparator is reworked for the drawn bank's loads.

@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The Brokaw cell uses Q1 (one npn13G2 unit) and Q2 (eight repeated Nx=1 units, each with its own mismatch draw). R1 is two rppd segments of 10 um x 258 um in series and R2 is one such segment, the same segment as the output block's Rout, so the Rout to R1 ratio holds over corners and mismatch. One segment for R2 keeps ve near 70 mV and leaves Q1 and Q2 the headroom they need at 3.0 V. An sg13_hv_nmos cascode (10 um / 1 um) sits on each collector. Its gate bias vcas is a diode-connected NMOS (1 um / 5 um) on the emitter node fed by a long PMOS with its gate on vg, so vcas moves with the bases and every Vce stays near 0.25 to 0.4 V, including supply ramps and disable. This bias current also flows in R2, which is why core current figures are taken from V(R1) and not from ve.
+The Brokaw cell uses Q1 (one npn13G2 unit) and Q2 (eight repeated Nx=1 units, each with its own mismatch draw). Q1 sits on the centroid of Q2 in the drawn row. R1 is two rppd segments of 10 um x 258 um in series and R2 is one such segment, the same segment as the output block's Rout, so the Rout to R1 ratio holds over corners and mismatch. One segment for R2 keeps ve near 70 mV and leaves Q1 and Q2 the headroom they need at 3.0 V. An sg13_hv_nmos cascode (10 um / 1 um) sits on each collector. Its gate bias vcas is a diode-connected NMOS (1 um / 5 um) on the emitter node fed by a long PMOS with its gate on vg, so vcas moves with the bases and every Vce stays near 0.25 to 0.4 V, including supply ramps and disable. This bias current also flows in R2, which is why core current figures are taken from V(R1) and not from ve.
 
-The error amplifier is a PMOS pair (10 um / 2 um, own well) with an NMOS mirror load. It senses cl against cr, and its output reaches the bases (vb) through Rvb, a 100 Ohm wire resistor. The loop bench gives Rvb a large AC resistance to break the loop there and combines two AC runs into the exact return ratio. The same arithmetic reproduced the known loop gain of a linear test circuit with a high-impedance break to within 1e-6. The Miller capacitor (cap_cmim, 30 um x 30 um, about 1.35 pF) is placed from vb to cl around Q1. No change of compensation was needed with the real output block.
+The error amplifier is a PMOS pair (10 um / 2 um, own well) with an NMOS mirror load. It senses cl against cr. Its output (vamp) is a port of the core, and the level above joins it to the bases (vb), so the loop can be broken outside the cell. The loop bench joins vamp and vb through a 1 mOhm resistor, gives that resistor a large AC resistance and combines two AC runs into the exact return ratio. The same arithmetic reproduced the known loop gain of a linear test circuit with a high-impedance break to within 1e-6. The Miller capacitor (cap_cmim, 30 um x 30 um, about 1.35 pF) is placed from vb to cl around Q1. No change of compensation was needed with the real output block.
 
 The bank unit device is 15.5 um / 10 um (155 um2). Source switches are 8 um / 0.5 um PMOS devices. Drain and swap switches are 1 um / 0.5 um transmission gates.
 
@@ -33,7 +33,7 @@ The following sizes were set or changed in this round.
 |---|---|---|
 | R1 | 2 x rppd 10 um x 258 um | same segment as Rout |
 | R2 | 1 x rppd 10 um x 258 um | one segment, headroom of Q1 at 3.0 V |
-| Rvb | 100 Ohm | loop break point of core_loop |
+| Rtie | rppd 2 um x 0.5 um, about 100 Ohm | cr to vg gate-bus tie, a kit resistor so that LVS can match it, no DC current |
 | Start-up copy | 2 x 0.3 um / 10 um PMOS | 60 nA, start-up current under 1 uA |
 | Threshold stack | 0.5 um / 10 um and 0.7 um / 10 um PMOS diodes, 2.0 MOhm rppd | threshold between drop-out and the lowest supply at every corner |
 | ok and dead pull-ups | 3 x 0.5 um / 10 um and 5 x 0.3 um / 10 um PMOS mirrors of the stack | 1:3 and 1:8 copies of the stack current |
@@ -83,7 +83,11 @@ The table lists each bench's figures. Each bench was run one corner at a time wi
 | icore_after_ua | 8.229 | 5.804 | 12.072 |
 | icore_shift_pct | 0.033 | 0.031 | 0.038 |
 
+These figures were taken before the core was drawn, when the schematic still carried estimated wire loads and a 100 Ohm resistor from vamp to vb. Figures on the extracted core are given in the layout notes of the drawn Brokaw core, Section 2.
+
 On a 1 ms ramp ready rises before vdda reaches its final value, so ready_delay_us is negative there. The startup bench disables the core 10 us before its end, and the largest Vce above includes that edge.
+
+An array of four Q1 units against thirty-two Q2 units was drawn and simulated as the second attempt on the temperature error (npn array design notes). With it, `make hbt-sweep` (schematic) gave vpt_v = 0.7696 V and ic1_ua = 4.098 uA at hbt_typ and 27 C, against 0.7712 V and 4.107 uA for 1:8, and a worst error of -1.38 C against the fixed curve (hbt_wcs, 125 C). core_loop found no operating point on that core at typical and slow_cold, on the schematic and on the extraction, so the core was returned to 1:8 (layout design notes, Section 2.1).
 
 The unit pair's mirror error over seeds 1 to 30 (`make pair-mismatch`, tt, 27 C, 4.12 uA) has a sigma of 0.266% and a mean of -0.016%, which gives P = 0.998 for eight pairs at r = 0.2% (the rule allows 0.345%). The npn pair diagnostic is kept in npn_mismatch.md.
 
@@ -96,7 +100,7 @@ The unit pair's mirror error over seeds 1 to 30 (`make pair-mismatch`, tt, 27 C,
 | Start-up never fired on a 1 us ramp | a latch on the live-core sense read the lagging sc as a live core | latch replaced by a current comparison against a copy of the Mr current |
 | Core stuck with vg near 0 V and Q1, Q2 saturated | the vg pull-down was stronger than the core current, so the amplifier inputs left their range | pull-down cut to four 0.3 um / 10 um devices in series |
 | ready high during a 1 us ramp with a dead core | sc and the threshold reference lag the ramp | rb filtered by 1 pF to vdda and a slow pull-down |
-| A plain inductor break at a port gave no usable loop gain | the local loop through Q1 closes inside the core, and the amplifier output is a high-impedance node | break at Rvb (AC resistance), two AC runs, Middlebrook's voltage and current ratios combined into the exact return ratio |
+| A plain inductor break at a port gave no usable loop gain | the local loop through Q1 closes inside the core, and the amplifier output is a high-impedance node | break between vamp and vb (AC resistance of a bench resistor), two AC runs, Middlebrook's voltage and current ratios combined into the exact return ratio |
 | 1 ms ramp stopped with "timestep too small" in Q1 near 0.21 ms (vdda 0.7 V) | 0.5 us maximum step while the core sits at nearly zero current | maximum step bounded to 100 ns on slow ramps |
 | Start-up drew 2.3 uA after start | the weak PMOS pull-up on rb was gated by a node that sat at 1.6 V, so it fought the rb pull-down | the threshold was rebuilt as a current comparison with a full-swing ok node |
 | ready rose at 3.03 V at typical and never at slow_cold, and at 2.60 V at fast_hot | a two-PMOS diode threshold moves with Vth, opposite to the core's drop-out | threshold stack with Mr and pair replicas plus a PTAT I·R term |

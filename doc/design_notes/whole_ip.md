@@ -72,3 +72,26 @@ The point of failure moves with any change to the deck, and no option tried remo
 The same command's three mismatch samples stopped in the main run at 48.3, 28.2 and 95.8 us, each on a step of 6.25e-20 s, and so did every sample in an earlier try with the same harness. With that harness slow_cold stopped at 8.6 us, and fast_hot finished its main run (1336 s) but failed its -40 C read at the transient's operating point. These runs stand as open items in signoff/pending.
 
 The CI run at commit f411fdf ran every search and published run of the sign-off. All four published runs (typical, slow_cold, fast_hot, and slow_cold with the offsets rotated) ran to their end. Of the twelve search runs, typical and fast_hot sample 1 finished. The others stopped: typical samples 1 to 3 as above, slow_cold and its three samples at 8.6, 48.3, 28.4 and 27.7 us, and fast_hot sample 2 at 6.0 us, each on a step of 6.25e-20 s. fast_hot and its sample 3 finished their main run and their 27 C read, but the -40 C read failed at its operating point with a singular matrix at xdut.xout.rout_12, a node between two rppd segments of Rout.
+
+## 15. Where the mismatch samples stop
+
+Two runs of the search deck were repeated up to their stop with the comparator's nodes saved (schematic, copies of the sign-off run folders). In both the core was steady: Q1's base, collector and emitter stayed within 10 uV over the last 100 ns, so the name Q1 in ngspice's message does not point at the cause. What moved was the comparator's decision chain, while the integrator carried the sense node slowly through the first inverter's trip point and the decision flip-flop's master was transparent.
+
+| Run | Stop | Last 20 ns before the stop |
+|---|---|---|
+| typical sample 1 | 64.39 us | decision fell from 1.98 to 1.64 V and the master's inverter output rose from 0.12 to 0.50 V |
+| slow_cold sample 2 | 28.27 us | decision rose through 0.72 V and the master's inverter output began to fall |
+
+Only runs with mismatch drive the integrator that far within one phase, which is why the typical run without mismatch goes through. The following table lists what was tried on those runs and on the nine samples of `signoff sim signoff/tutsen.toml search --corner typical,slow_cold,fast_hot --samples 3`. None was kept, because none removed the stop. Each moved it, as every change to the deck has done.
+
+| Change | Result |
+|---|---|
+| decision-stage header 20 um instead of 2 um, so its supply no longer sags 0.15 V at the crossing | typical sample 1 stopped at 64.3 us instead of 48.3 us, slow_cold samples 1 and 2 at 48.3 and 28.3 us |
+| rshunt 1e10 | typical sample 1 at 64.30 us, slow_cold sample 1 at 48.22 us |
+| bypass 0 | same stops |
+| method trap | slow_cold sample 1 ran past 50 us, typical sample 1 stopped at 48.28 us |
+| abstol 1e-9 or 1e-8 | stopped earlier, at 48.29 and 27.87 us |
+| latch keepers as an inverter and a transmission gate, with no node between series devices (a keeper node had floated to 3.18 V, 0.18 V above vdda, at slow_cold) | slow_cold sample 2 ran past its stop; in the full run every typical and slow_cold sample stopped, between 26.6 and 64.4 us |
+| Sparse 1.3 instead of KLU | of the six typical and slow_cold samples, three stopped (48.27, 28.25 and 48.30 us) and three ran past 30 us before the run was ended |
+
+The next step is a design change rather than a setting: a clocked regenerative latch in place of the decision inverter and the transparent master, so that only the auto-zeroed first stage moves slowly and the decision forms in one fast event at the strobe. It is not made yet.
