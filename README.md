@@ -28,7 +28,7 @@ tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw
 
 The table lists the locked rows and the project's own rows with the figure of the last run that made each. The Brokaw core and the survivor bank are drawn, and every bench simulates them from their extracted layouts (capacitance only, checked by LVS in signoff/core.toml and signoff/bank.toml); every other block is simulated from its schematic. `signoff/pending` lists every row that is not met, with its reason.
 
-The figures come from a full `signoff run signoff/tutsen.toml` made by hand on the tree that was then committed, before the clean-clone CI run (which is recorded below the table). Its spec check took 3359 s of wall time on 8 cores.
+The figures come from a full `signoff run signoff/tutsen.toml` made by hand on the tree that was then committed, and the clean-clone CI run at commit 723a898 (`.ci/run`, empty HOME) printed the same figures for every row it judged. That CI run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml and SIGNOFF OPEN for signoff/tutsen.toml, with every failure on the pending list. It took 2779 s (46.3 min) of wall time on 8 cores, 1.3 min over the 45 minutes allowed (dr3_cpu in signoff/pending), of which the spec check of signoff/tutsen.toml took 2615 s.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
