@@ -18,6 +18,7 @@ include scripts/error_split.mk
 include scripts/powerup.mk
 include scripts/npn_arrays.mk
 include scripts/layout.mk
+include scripts/crossings.mk
 
 # ---------------------------------------------------------------------------
 # Generated netlists

@@ -159,7 +159,7 @@ Ccmp_l cmp   0 5f
 .nodeset v(clk_h)=0 v(clk_hb)={vdd} v(window_h)=0 v(window_hb)={vdd}
 .nodeset v(cmp_en_h)={vdd} v(cmp_en_hb)=0 v(rev_h)=0 v(rev_hb)={vdd} v(cmp_h)=0 v(cmp)=0
 .nodeset v(xdut.a)=0 v(xdut.b)=0 v(xdut.a_bar)={vdd} v(xdut.b_bar)={vdd}
-.nodeset v(xdut.a_m)=0 v(xdut.b_m)=0 v(xdut.d_m)=0 v(xdut.d_q)=0 v(xdut.d_bar)={vdd}
+.nodeset v(xdut.a_m)=0 v(xdut.b_m)=0 v(xdut.q)=0 v(xdut.qb)={vdd}
 
 .control
 set num_threads=1

@@ -9,10 +9,11 @@ powerup: whole IP from dead supplies, en high from the start
 * Supply order per case
 * ---------------------------------------------------------------------------
 * 0 is the normal start (supplies up, en at 1 us), 1 ramps both supplies
-* together, 2 ramps vdda first and vddd 100 us later, and 3 ramps vddd first
-* and vdda over 300 us once vddd is up.
+* together, 2 ramps vdda first and vddd 100 us later, 3 ramps vddd first
+* and vdda over 300 us once vddd is up, and 4 holds vddd up from the start
+* while vdda rises over 1 ms.
 .param ramped={case == 0 ? 0 : 1}
-.param tramp={case == 3 ? 300u : 1u}
+.param tramp={case == 3 ? 300u : (case == 4 ? 1m : 1u)}
 .param tdelay_a={case == 3 ? 2u : 0}
 .param tdelay_d={case == 2 ? 100u : 0}
 .param ten={case == 0 ? 1u : 10n}
@@ -47,10 +48,13 @@ set wr_singlescale
 set wr_vecnames
 
 * The harness gives both supplies one ramp time, so vddd gets its own 1 us
-* ramp here while vdda takes 300 us.
+* ramp here while vdda takes 300 us, or is held up while vdda takes 1 ms.
+let high = vddd_level
 if case_n = 3
-  let high = vddd_level
   alter @vddd[pwl] = [ 0 0 1u $&high ]
+end
+if case_n = 4
+  alter @vddd[pwl] = [ 0 $&high 1 $&high ]
 end
 
 save v(vdda) v(vddd) v(ready) v(done) v(window) v(xdut.xcore.e2) v(xdut.xcore.ve)

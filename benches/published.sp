@@ -7,7 +7,8 @@ published: search over the pair offsets of the Survivor paper's Table 1
 * D2 of each pair. rotation moves pair k's offset to pair k - rotation, so 4
 * puts the -1.0 mV offset on pair 1.
 
-.param ramped=0 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u tend=160u
+* Supplies ramp up from 0 V over 1 us, as in the search bench
+.param ramped=1 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u tend=160u
 .param tgate=1 tburst=1 wburst=1u pburst=2
 .param rotation=0
 

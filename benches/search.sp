@@ -3,7 +3,11 @@ search: whole-IP search, then force-mode reads at three temperatures
 * search.sp  survivor search and temperature error, whole IP
 * ---------------------------------------------------------------------------
 
-.param ramped=0 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u
+* Both supplies ramp up from 0 V over 1 us, in the main run and in every
+* read, so each operating point is the unpowered one. With the supplies up
+* the whole IP has many DC solutions, and at fast_hot Newton, gmin and
+* source stepping all failed on them.
+.param ramped=1 tramp=1u tdelay_a=0 tdelay_d=0 ten=1u
 .param tforce=170u tstep=10u tend={tforce+16*tstep+1u}
 .param tgate={tforce+3u} tburst={tforce+tstep-0.2u} wburst=1.5u pburst={tstep}
 .param thold=60u tread=100u

@@ -74,7 +74,7 @@ XCM sum_p integ cap_cmim w=18u l=18u                                            
 * Reset gates are complementary and sized for equal channel charge (the
 * PMOS has half the overdrive), so their release injections cancel.
 XMZ1 sum_p rst integ vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; minimum, low injection
-XMZ2 sum_p b integ vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u     ; cancels the NMOS charge
+XMZ2 sum_p rstb integ vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u     ; cancels the NMOS charge
 Cinteg integ vss 10f   ; wire, est.
 
 * ---------------------------------------------------------------------------
@@ -90,9 +90,43 @@ XCC integ sense cap_cmim w=11.5u l=11.5u                                        
 XMA1 amp sense supply supply sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u ; lag under 3 ns
 XMA2 amp sense vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; lag under 3 ns
 XMZ3 sense rst amp vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; minimum, low injection
-XMZ4 sense b amp vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u       ; cancels the NMOS charge
-XMD1 decision amp supply supply sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u ; same trip as the first
-XMD2 decision amp vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; same trip as the first
+XMZ4 sense rstb amp vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u       ; cancels the NMOS charge
+
+* amp moves slowly through mid-rail while the integrator runs, so no gain
+* stage follows it. Two equal held nodes feed a clocked latch, ref with
+* amp's auto-zero level and held with amp at the strobe, so the latch's
+* kickback is common to both.
+XMS5 amp rst ref vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u        ; samples the trip point
+XMS6 amp rstb ref vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u     ; cancels the NMOS charge
+XMS7 amp strobe_b held vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; same switch as ref's
+XMS8 amp strobe held vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; same switch as ref's
+XCR ref vss cap_cmim w=4u l=4u                                                                  ; 24 fF, lag under 3 ns
+XCH held vss cap_cmim w=4u l=4u                                                                 ; 24 fF, equal to ref's
+
+* latch, precharged high while strobe is low
+XL0 lt strobe vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; tail switch
+XL1 ln held lt vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; offset over stage gain under 1 mV
+XL2 lp ref lt vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; offset over stage gain under 1 mV
+XL3 latn latp ln vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; regeneration
+XL4 latp latn lp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; regeneration
+XL5 latn latp vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; regeneration
+XL6 latp latn vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; regeneration
+XL7 latn strobe vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge
+XL8 latp strobe vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge
+XL9 ln strobe vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; precharge, no memory
+XL10 lp strobe vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; precharge, no memory
+
+* set-reset latch, q high when amp ends above its trip point, low while disabled
+XQP1 q latn vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; logic
+XQP2 q qb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; logic
+XQN1 q latn qn1 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; series pair, doubled
+XQN2 qn1 qb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; series pair, doubled
+XQP3 qb latp vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; logic
+XQP4 qb q vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; logic
+XQP5 qb en vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; logic
+XQN3 qb latp qn3 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; series three, tripled
+XQN4 qn3 q qn4 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u        ; series three, tripled
+XQN5 qn4 en vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u       ; series three, tripled
 
 * ---------------------------------------------------------------------------
 * Timing block
@@ -152,45 +186,32 @@ XFB14 b_bar ck fb13 vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.
 XFB15 b_bar ckb fb15 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
 XFB16 fb15 b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
 
-* DEM state, reset and strobe enable
+* DEM state, strobe and reset
 XDP1 dem a vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; drives eight switch gates
 XDN1 dem a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; drives eight switch gates
 XDP2 demb dem vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; drives eight switch gates
 XDN2 demb dem vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; drives eight switch gates
-XRP1 rst b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; logic
-XRN1 rst b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
-XPP1 take_b a_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
-XPP2 take_b b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; logic
-XPN1 take_b a_bar pn1 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; series pair, doubled
-XPN2 pn1 b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; series pair, doubled
-XPP3 take take_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic
-XPN3 take take_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
-
-* decision flip-flop, loads only while p is 3
-XFD1 decision take d_in vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
-XFD2 decision take_b d_in vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
-XFD3 d_q take_b d_in vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; logic
-XFD4 d_q take d_in vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; logic
-XFD5 d_in ckb d_m vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; logic
-XFD6 d_in ck d_m vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; logic
-XFD7 d_mb d_m vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; logic
-XFD8 d_mb d_m vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; logic
-XFD9 fd9 d_mb vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; logic
-XFD10 d_m ckb fd9 vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; logic
-XFD11 d_m ck fd11 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; logic
-XFD12 fd11 d_mb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
-XFD13 d_mb ck d_bar vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
-XFD14 d_mb ckb d_bar vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; logic
-XFD15 d_q d_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; logic
-XFD16 d_q d_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
-XFD17 fd17 d_q vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
-XFD18 d_bar ck fd17 vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
-XFD19 d_bar ckb fd19 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; logic
-XFD20 fd19 d_q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; logic
+* The strobe is the first half of p = 0, so the latch fires on the clock
+* edge that ends p = 3. Reset waits for the strobe to end, because the
+* integrator must hold until the latch has decided.
+XSP1 strobe_b ck vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; logic
+XSP2 strobe_b a_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic
+XSP3 strobe_b b_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic
+XSN1 strobe_b ck sn1 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; series three, tripled
+XSN2 sn1 a_bar sn2 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; series three, tripled
+XSN3 sn2 b_bar vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; series three, tripled
+XSP4 strobe strobe_b vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the latch
+XSN4 strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the latch
+XRP1 rp1 b vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; series pair, doubled
+XRP2 rst strobe rp1 vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; series pair, doubled
+XRN1 rst b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; logic
+XRN2 rst strobe vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; logic
+XRP3 rstb rst vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; logic
+XRN3 rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
 
 * output, high when e_A > e_B'
-XOP1 out d_q vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; logic
-XON1 out d_q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
+XOP1 out qb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; logic
+XON1 out qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
 
 
 * ---------------------------------------------------------------------------
@@ -200,44 +221,48 @@ XON1 out d_q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u
 * 2 fF of local wire on every timing-block node. Without it the nodes between
 * series devices and behind open transmission gates float between clock
 * edges, and the whole IP fails to converge there once the step grows.
-Cw_ckb     ckb     vss 2f   ; wire, est.
-Cw_kn      kn      vss 2f   ; wire, est.
-Cw_ck      ck      vss 2f   ; wire, est.
-Cw_na1     na1     vss 2f   ; wire, est.
-Cw_nb1     nb1     vss 2f   ; wire, est.
-Cw_a_next  a_next  vss 2f   ; wire, est.
-Cw_b_next  b_next  vss 2f   ; wire, est.
-Cw_a_m     a_m     vss 2f   ; wire, est.
-Cw_a_mb    a_mb    vss 2f   ; wire, est.
-Cw_fa5     fa5     vss 2f   ; wire, est.
-Cw_fa7     fa7     vss 2f   ; wire, est.
-Cw_a_bar   a_bar   vss 2f   ; wire, est.
-Cw_a       a       vss 2f   ; wire, est.
-Cw_fa13    fa13    vss 2f   ; wire, est.
-Cw_fa15    fa15    vss 2f   ; wire, est.
-Cw_b_m     b_m     vss 2f   ; wire, est.
-Cw_b_mb    b_mb    vss 2f   ; wire, est.
-Cw_fb5     fb5     vss 2f   ; wire, est.
-Cw_fb7     fb7     vss 2f   ; wire, est.
-Cw_b_bar   b_bar   vss 2f   ; wire, est.
-Cw_b       b       vss 2f   ; wire, est.
-Cw_fb13    fb13    vss 2f   ; wire, est.
-Cw_fb15    fb15    vss 2f   ; wire, est.
-Cw_dem     dem     vss 2f   ; wire, est.
-Cw_demb    demb    vss 2f   ; wire, est.
-Cw_rst     rst     vss 2f   ; wire, est.
-Cw_take_b  take_b  vss 2f   ; wire, est.
-Cw_pn1     pn1     vss 2f   ; wire, est.
-Cw_take    take    vss 2f   ; wire, est.
-Cw_d_in    d_in    vss 2f   ; wire, est.
-Cw_d_m     d_m     vss 2f   ; wire, est.
-Cw_d_mb    d_mb    vss 2f   ; wire, est.
-Cw_fd9     fd9     vss 2f   ; wire, est.
-Cw_fd11    fd11    vss 2f   ; wire, est.
-Cw_d_bar   d_bar   vss 2f   ; wire, est.
-Cw_d_q     d_q     vss 2f   ; wire, est.
-Cw_fd17    fd17    vss 2f   ; wire, est.
-Cw_fd19    fd19    vss 2f   ; wire, est.
-Cw_out     out     vss 2f   ; wire, est.
+Cw_ckb       ckb       vss 2f   ; wire, est.
+Cw_kn        kn        vss 2f   ; wire, est.
+Cw_ck        ck        vss 2f   ; wire, est.
+Cw_na1       na1       vss 2f   ; wire, est.
+Cw_nb1       nb1       vss 2f   ; wire, est.
+Cw_a_next    a_next    vss 2f   ; wire, est.
+Cw_b_next    b_next    vss 2f   ; wire, est.
+Cw_a_m       a_m       vss 2f   ; wire, est.
+Cw_a_mb      a_mb      vss 2f   ; wire, est.
+Cw_fa5       fa5       vss 2f   ; wire, est.
+Cw_fa7       fa7       vss 2f   ; wire, est.
+Cw_a_bar     a_bar     vss 2f   ; wire, est.
+Cw_a         a         vss 2f   ; wire, est.
+Cw_fa13      fa13      vss 2f   ; wire, est.
+Cw_fa15      fa15      vss 2f   ; wire, est.
+Cw_b_m       b_m       vss 2f   ; wire, est.
+Cw_b_mb      b_mb      vss 2f   ; wire, est.
+Cw_fb5       fb5       vss 2f   ; wire, est.
+Cw_fb7       fb7       vss 2f   ; wire, est.
+Cw_b_bar     b_bar     vss 2f   ; wire, est.
+Cw_b         b         vss 2f   ; wire, est.
+Cw_fb13      fb13      vss 2f   ; wire, est.
+Cw_fb15      fb15      vss 2f   ; wire, est.
+Cw_dem       dem       vss 2f   ; wire, est.
+Cw_demb      demb      vss 2f   ; wire, est.
+Cw_rst       rst       vss 2f   ; wire, est.
+Cw_strobe_b  strobe_b  vss 2f   ; wire, est.
+Cw_sn1       sn1       vss 2f   ; wire, est.
+Cw_sn2       sn2       vss 2f   ; wire, est.
+Cw_strobe    strobe    vss 2f   ; wire, est.
+Cw_rp1       rp1       vss 2f   ; wire, est.
+Cw_rstb      rstb      vss 2f   ; wire, est.
+Cw_lt        lt        vss 2f   ; wire, est.
+Cw_ln        ln        vss 2f   ; wire, est.
+Cw_lp        lp        vss 2f   ; wire, est.
+Cw_latn      latn      vss 2f   ; wire, est.
+Cw_latp      latp      vss 2f   ; wire, est.
+Cw_q         q         vss 2f   ; wire, est.
+Cw_qb        qb        vss 2f   ; wire, est.
+Cw_qn1       qn1       vss 2f   ; wire, est.
+Cw_qn3       qn3       vss 2f   ; wire, est.
+Cw_qn4       qn4       vss 2f   ; wire, est.
+Cw_out       out       vss 2f   ; wire, est.
 
 .ends comparator

@@ -67,12 +67,12 @@ The plan was reviewed twice before and during the first design work, each time b
      - DEM swapping on both clock edges cancels the load mirror's error only at an exact 50% duty cycle; a 45/55 clock leaves 0.2% of I.
      - major
      - The DEM state is bit 0 of a position counter stepped on rising edges only, so each state lasts one clk_dem period.
-     - Own row comparator_duty: bench comparator with clk_dem at 45% and 55% duty at slow_cold, 4 correct on the schematic bank and 3 on the extracted bank (listed in signoff/pending with comparator_decision). The same runs at typical and fast_hot gave 4 correct and thresholds of +0.015% and +0.030%, unchanged from 50% (``signoff sim ... comparator --at duty=0.45,0.55``, comparator design notes).
+     - Own row comparator_duty: bench comparator with clk_dem at 45% and 55% duty at slow_cold, 4 correct on the extracted bank with the clocked latch (3 with the decision inverter it replaced). The same runs at typical and fast_hot gave 4 correct and thresholds of +0.015% and +0.030%, unchanged from 50% (``signoff sim signoff/tutsen.toml comparator --corner CORNER``, comparator design notes, Section 10).
    * - DR12
      - window and clk_dem reach the comparator through separate shifters, so the order at the edge that ends P1 is left to delay and mismatch.
      - major
      - The controller changes window only on clk_dem falling edges, so it is stable at every shifted rising edge.
-     - Controller bench checks that window moves only on falling edges. Own row comparator_skew: bench comparator with window 50 ns before and after its clk_dem edge through the real shifters at slow_cold, 4 correct on the schematic bank and 3 on the extracted bank (listed in signoff/pending); typical and fast_hot gave the same by hand (``--at window_skew_ns=-50,50``).
+     - Controller bench checks that window moves only on falling edges. Own row comparator_skew: bench comparator with window 50 ns before and after its clk_dem edge through the real shifters at slow_cold, 4 correct on the extracted bank with the clocked latch (3 with the decision inverter it replaced); typical and fast_hot gave 4 correct by hand (``signoff sim signoff/tutsen.toml comparator --corner CORNER``).
    * - DR13
      - The temperature-error row is set on the extracted core, but the only configuration is of kind models, so wire in Q1's emitter path (100 Ohm costs about 2.9 C) is never seen.
      - major
@@ -92,7 +92,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - The comparator bench holds I at 4 uA at every corner, while the IP's core current is 2.9 uA at slow_cold and 6.0 uA at fast_hot, its pairs lack the bank's switches, and sc sees 2 pF instead of the output mirror's gates.
      - minor (bench)
      - The bench takes I from a replica npn13G2 1:8 pair and one rppd segment at the corner (4.113, 2.905 and 6.033 uA, within 0.3% of the real core), feeds bank pairs 0 and 1 and the boot pair through the bank's own switches and the swap cell, loads sc with the output block and the buffer, and scales the 0.2% step with I.
-     - comparator_decision and comparator_threshold at every corner: on the schematic bank 4 correct and +0.015%, +0.015% and +0.030% (typical, slow_cold, fast_hot), with a slow_cold swing of 21.2 mV against 29.3 mV in the old bench. On the extracted bank, as signed off, slow_cold makes 3 of 4 decisions, and comparator_decision, comparator_duty and comparator_skew stand in signoff/pending (comparator design notes, Section 9).
+     - comparator_decision and comparator_threshold at every corner: on the schematic bank 4 correct and +0.015%, +0.015% and +0.030% (typical, slow_cold, fast_hot), with a slow_cold swing of 21.2 mV against 29.3 mV in the old bench. On the extracted bank the decision inverter made 3 of 4 decisions at slow_cold. The clocked latch that replaced it makes 4 of 4 at every corner with the same thresholds, although the load mirror's residual at slow_cold still leaves only 0.5 mV of margin on the integrator in one case (comparator design notes, Sections 9 and 10).
    * - DR17
      - buffer_loop biases the buffer from a fixed 8 uA, not from the core's PTAT 2I. A loop broken by a series voltage source gave 73.7, 84.1 and 68.4 degrees against the bench's 71.3, 79.6 and 65.9, so the inductor break is the pessimistic one.
      - minor (bench)
@@ -102,4 +102,4 @@ The plan was reviewed twice before and during the first design work, each time b
      - At en the core's high-impedance nodes floated and were kicked below ground (t1 -0.79 V, tail -0.47 V), while the start-up pulled vg down at about 0.4 V/us, so the whole-IP search needed 5 ns steps and cost 38 CPU-min.
      - major
      - The tail and cascode-bias enable switches are gone (vg at vdda cuts those branches), and vg and the tail are held at vdda, vb, vcas, the collectors and the load-mirror node at 0 V while disabled. They stay held after en until a detector sees vg two thresholds below vdda, and cl follows cr until then. The start-up's kick is a fading current of about 5 uA. The comparator's decision-stage supply is held at vss while disabled.
-     - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). One search at typical costs 22.7 CPU-min with the extracted core and bank (DR3). The mismatch samples still stop while the comparator's decision chain crosses mid-rail (whole-IP design notes, Section 15).
+     - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). One search at typical costs 22.7 CPU-min with the extracted core and bank (DR3). The stops of the mismatch samples while the comparator's decision chain crossed mid-rail (whole-IP design notes, Section 15) are gone with the clocked latch, but fast_hot sample 2 still stops on a clk_dem edge at 31.50 us (Section 16).

@@ -23,7 +23,7 @@ tmax_together   := $(POWERUP_TMAX)
 tmax_vdda_first := $(POWERUP_TMAX)
 tmax_vddd_first := 20n
 
-.PHONY: powerup
+.PHONY: powerup powerup-slow-ramp
 
 # ---------------------------------------------------------------------------
 # Four runs, two at a time, then one report per case
@@ -87,3 +87,18 @@ $(POWERUP_DIR)/%/run.log: benches/powerup.sp benches/harness.inc $(POWERUP_BLOCK
 	      -e 's|^\.param tmax=.*|.param tmax=$(tmax_$*)|' benches/powerup.sp; } > $(@D)/run.sp
 	md5sum benches/powerup.sp benches/harness.inc cells/*.spice $(COSIM_LIB) > $(@D)/inputs.md5
 	cd $(@D) && ngspice -b run.sp > run.part 2>&1 && mv run.part run.log
+
+# ---------------------------------------------------------------------------
+# Search through a 1 ms vdda ramp at a locked corner
+# ---------------------------------------------------------------------------
+
+SLOW_RAMP_CORNER ?= slow_cold
+SLOW_RAMP_TEMP   ?= -40
+SLOW_RAMP_TMAX   ?= 2e-8
+SLOW_RAMP_DIR    := build/powerup/slow_ramp_$(SLOW_RAMP_CORNER)_$(SLOW_RAMP_TEMP)
+
+# Runs through signoff sim, which brings the locked corner and the extracted
+# core and bank. Its --at takes plain numbers, so the step limit is in seconds.
+powerup-slow-ramp: netlists cosim layout
+	$(SIGNOFF) sim scripts/slow_ramp.toml powerup --corner $(SLOW_RAMP_CORNER) \
+	    --at case=4 --at temp=$(SLOW_RAMP_TEMP) --at tmax=$(SLOW_RAMP_TMAX) -j 1 --out $(SLOW_RAMP_DIR)

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 """Reads what benches/powerup.sp wrote and prints its figures."""
 
+import argparse
 import math
 import re
 import sys
@@ -24,6 +25,7 @@ VDDD_ABSENT    = 0.1          # V
 VDDA_UP        = 0.95         # fraction of vdd
 PTAT_WINDOW    = 2e-6         # s, before the first window
 PTAT_LIMITS    = (0.95, 1.05)
+REGULATE_BAND  = 0.002        # of V(R1) before the first window
 CODE_DELAY     = 2e-6         # s after done
 META_KEYS      = ("case", "ten", "tup", "tstop", "vdd")
 
@@ -122,6 +124,20 @@ def ptat_voltage(celsius):
     return temperature.emission_coefficient(celsius) * temperature.thermal_voltage(celsius) * math.log(8)
 
 
+def regulation(table, search):
+    """First instant V(R1) reaches 99.8% of its mean over the window before the search.
+
+    V(R1) carries Q2's current, so this is the drop-out point that the startup
+    bench reads on ve.
+    """
+    time = table["time"]
+    vr1 = column(table, "vr1")
+    level = (1.0 - REGULATE_BAND) * window_mean(time, vr1, search - PTAT_WINDOW, search)
+    if vr1[0] >= level:
+        return float(time[0])
+    return rising_edges(time, vr1, level)[0]
+
+
 def first_edge(table, name, what):
     edges = rising_edges(table["time"], column(table, name), LOGIC_LEVEL)
     if not edges:
@@ -147,6 +163,11 @@ def run_figures(folder):
     vr1 = window_mean(time, column(table, "vr1"), search - PTAT_WINDOW, search)
     figures["ptat_ratio"] = vr1 / ptat_voltage(celsius)
 
+    regulate = regulation(table, search)
+    figures["t_regulate_us"] = regulate * 1e6
+    figures["vdda_at_regulate_v"] = value_at(time, vdda, regulate)
+    figures["ready_margin_v"] = figures["vdda_at_ready_v"] - figures["vdda_at_regulate_v"]
+
     doubles = double_connections(table)
     figures["double_connections"] = len(doubles)
     if doubles:
@@ -169,6 +190,9 @@ def failures(figures):
     found = []
     if figures["double_connections"]:
         found.append(f"pair {figures['first_double_pair']} sits on two buses at {figures['first_double_us']:.3f} us")
+    if figures["t_ready_us"] < figures["t_regulate_us"]:
+        found.append(f"ready rose at {figures['t_ready_us']:.3f} us, before the core regulated "
+                     f"at {figures['t_regulate_us']:.3f} us")
     low, high = PTAT_LIMITS
     if not low <= figures["ptat_ratio"] <= high:
         found.append(f"ptat_ratio {figures['ptat_ratio']:.4f} lies outside {low} to {high}")
@@ -179,23 +203,31 @@ def failures(figures):
     return found
 
 
-def figures_against(folder, normal=None):
+def figures_against(folder, normal=None, code=None):
     figures = run_figures(folder)
     if normal is not None:
         try:
             figures["normal_code"] = run_figures(normal)["code"]
         except BenchError as error:
             raise BenchError(f"normal start: {error}") from None
+    elif code is not None:
+        figures["normal_code"] = code
+    if "normal_code" in figures:
         figures["code_match"] = int(figures["code"] == figures["normal_code"])
     return figures
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: powerup_report.py RUN_FOLDER [NORMAL_FOLDER]", file=sys.stderr)
+    parser = argparse.ArgumentParser(prog="powerup_report.py")
+    parser.add_argument("run_folder")
+    parser.add_argument("normal_folder", nargs="?")
+    parser.add_argument("--code", type=int, help="the normal start's code, where no normal run is at hand")
+    args = parser.parse_args(argv[1:])
+    if args.normal_folder and args.code is not None:
+        print("powerup_report: give a normal run or a code, not both", file=sys.stderr)
         return 2
     try:
-        figures = figures_against(argv[1], argv[2] if len(argv) == 3 else None)
+        figures = figures_against(args.run_folder, args.normal_folder, args.code)
     except BenchError as error:
         print(f"powerup_report: {error}", file=sys.stderr)
         return 1

@@ -162,11 +162,63 @@ def test_code_against_the_normal_start(tmp_path, capsys):
     assert "code_match = 0" in capsys.readouterr().out
 
 
+def test_code_given_in_place_of_a_normal_run(tmp_path, capsys):
+    folder = write_run(tmp_path / "run", make_run(code=CODE), case=4)
+    assert powerup_report.main(["powerup_report.py", str(folder), "--code", str(CODE)]) == 0
+    assert "code_match = 1" in capsys.readouterr().out
+    assert powerup_report.main(["powerup_report.py", str(folder), "--code", "1"]) == 1
+    output = capsys.readouterr()
+    assert "normal_code = 1" in output.out
+    assert "code_match = 0" in output.out
+    assert "differs from the normal start's 1" in output.err
+
+
+def test_normal_run_and_code_together_are_refused(tmp_path, capsys):
+    folder = write_run(tmp_path / "run", make_run())
+    assert powerup_report.main(["powerup_report.py", str(folder), str(folder), "--code", "1"]) == 2
+    assert capsys.readouterr().out == ""
+
+
 def test_two_pairs_on_the_s_bus_give_no_code():
     table = make_run()
     table["v(xdut.sel_s1_h)"] = table["v(xdut.sel_s5_h)"]
     with pytest.raises(BenchError):
         powerup_report.survivor(table, DONE + 2e-6)
+
+
+# ---------------------------------------------------------------------------
+# Core regulation against ready on a slow ramp
+# ---------------------------------------------------------------------------
+
+def slow_ramp(settle):
+    """vdda over 100 us, V(R1) rising linearly to its level at settle."""
+    table = make_run()
+    time = table["time"]
+    table["v(vdda)"] = numpy.clip(time / 100e-6, 0.0, 1.0) * VDD
+    level = powerup_report.ptat_voltage(27.0)
+    table["vr1"] = numpy.clip(time / settle, 0.0, 1.0) * level
+    return table
+
+
+def test_regulation_point_and_ready_margin(tmp_path):
+    figures = powerup_report.run_figures(write_run(tmp_path / "run", slow_ramp(20e-6)))
+    assert figures["t_regulate_us"] == pytest.approx(0.998 * 20, abs=0.02)
+    assert figures["vdda_at_regulate_v"] == pytest.approx(0.998 * 0.2 * VDD, abs=1e-3)
+    assert figures["ready_margin_v"] == pytest.approx((0.3 - 0.998 * 0.2) * VDD, abs=1e-3)
+    assert powerup_report.failures(figures) == []
+
+
+def test_ready_before_regulation_fails(tmp_path, capsys):
+    folder = write_run(tmp_path / "run", slow_ramp(35e-6))
+    assert powerup_report.main(["powerup_report.py", str(folder)]) == 1
+    output = capsys.readouterr()
+    assert "powerup_ok = 0" in output.out
+    assert "before the core regulated" in output.err
+
+
+def test_core_regulating_from_the_start():
+    table = make_run()
+    assert powerup_report.regulation(table, SEARCH) == 0.0
 
 
 # ---------------------------------------------------------------------------

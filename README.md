@@ -100,6 +100,6 @@ Two commands do all the set-up:
 | `make search` | builds the controller's d_cosim library and runs the whole IP at the typical corner, printing each cycle's winner, the code and the figures of the search bench |
 | `make test` | runs the project's own tests: the measurement and layout scripts (pytest), the controller's self-checking bench, its Icarus reset test and `make rules` on the drawn cells |
 
-Other targets are `make sim` (every block bench at one corner, CORNER=typical by default), `make corners`, `make mc` (the search bench with three mismatch samples), `make published`, `make curve` (the datasheet curve, from its own configuration scripts/curve.toml, which adds the curve bench to the sign-off configuration), `make powerup` (whole-IP power-up cases), `make hbt-sweep` (core and output over the HBT sections), `make layout` (the drawn core and bank, GDS in build/layout and pictures in doc/), `make rules` (the project's LU.b and wide-line spacing script on both cells), `make pex` (the block benches on the extracted cells at every corner), and the diagnostics `make npn-arrays`, `make error-split`, `make pair-mismatch` and `make npn-mismatch`. CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each configuration in signoff/.
+Other targets are `make sim` (every block bench at one corner, CORNER=typical by default), `make corners`, `make mc` (the search bench with three mismatch samples), `make published`, `make curve` (the datasheet curve, from its own configuration scripts/curve.toml, which adds the curve bench to the sign-off configuration), `make powerup` (whole-IP power-up cases), `make powerup-slow-ramp` (the search through a 1 ms vdda ramp at slow_cold, from its own configuration scripts/slow_ramp.toml, SLOW_RAMP_TEMP=125 for the hot end), `make crossings` (every block bench at the five crossings of process, supply, temperature and passives, from scripts/crossings.toml), `make hbt-sweep` (core and output over the HBT sections), `make layout` (the drawn core and bank, GDS in build/layout and pictures in doc/), `make rules` (the project's LU.b and wide-line spacing script on both cells), `make pex` (the block benches on the extracted cells at every corner), and the diagnostics `make npn-arrays`, `make error-split`, `make pair-mismatch` and `make npn-mismatch`. CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each configuration in signoff/.
 
 The datasheet is doc/datasheet.md, the design review is doc/design_review.rst, and the failures met on the way are in doc/design_notes/.

@@ -76,7 +76,7 @@ The blocks' sizes and currents are listed below, at the typical corner.
 | core | Q1 one npn13G2, Q2 eight repeated units, R1 two and R2 one rppd segment of 10/258 um, 10/1 um NMOS cascodes biased from the emitter node, PMOS-input error amplifier, 30/30 um cap_cmim | 8.2 uA in the branches |
 | bank | eight unit pairs and a boot pair of 15.5/10 um (155 um2), 8/0.5 um source switches, 1/0.5 um transmission gates; measured pair-error sigma 0.266% (`make pair-mismatch`, 30 seeds) against the 0.345% the bank-sizing rule allows | |
 | startup | live-core sense from a 60 nA copy of Mr, supply threshold from a Mr-like and a pair-like diode and 2 MOhm of rppd | 0.58 uA after start |
-| comparator | 8/4 um tails of 2I, 4/10 um load mirror, both chopped, 15/10 um gain stage on 8I with a 0.49 pF Miller capacitor, auto-zeroed decision stage, three-flip-flop timing block | 113 uA during the search, 0 after |
+| comparator | 8/4 um tails of 2I, 4/10 um load mirror, both chopped, 15/10 um gain stage on 8I with a 0.49 pF Miller capacitor, auto-zeroed inverter into a clocked regenerative latch, two-flip-flop timing block | during the search only, 0 after (113 uA measured before the latch) |
 | output | Mr and Mo of eight 160/10 um sg13_hv_pmos in series each, two 16/10 um cascodes on vg, Rout fourteen 10/258 um rppd segments | 8.2 uA |
 | buffer | 100/10 um PMOS input pair, load and second stage of three 6/10 um NMOS in series (four copies in the second stage), 10 pF cap_cmim and 42 kOhm nulling resistor | 24 uA |
 | level_up | seven devices and a 150 fF cap_cmim, rests deselected without vddd | leakage |

@@ -4,20 +4,20 @@
 
 The comparator follows Fig. 2 of "Achieving Less Than 2% 3-σ Mismatch with Minimum Channel-Length CMOS Devices" (Section II.B), with PMOS unit pairs and an NMOS load mirror. Two tails (IBIAS1, IBIAS2, 8/4 um each, gates on sc) feed the pair sources on tail_a and tail_b. Pair A lands straight, with D1 on sum_m and D2 on sum_p. Pair B lands crossed while rev is low and straight while rev is high, so the current into sum_p less the current into sum_m is (e_A - e_B')·I. The load mirror (4/10 um) keeps its diode side on sum_m. Its two devices trade places each DEM state, and the two tails trade pairs at the same time. The difference current is integrated on a 0.49 pF cap_cmim Miller capacitor around XM3 (15/10 um on IBIAS3 of 8I).
 
-The decision stage is a 0.2 pF cap_cmim into an inverter that is shorted input to output during reset, followed by a second inverter of the same size. The threshold is therefore the integrator's level at reset release. Both reset switches are complementary pairs sized for equal channel charge, so their release injections cancel.
+The integrator drives a 0.2 pF cap_cmim into an inverter that is shorted input to output during reset, so the threshold is the integrator's level at reset release. Both reset switches are complementary pairs sized for equal channel charge, so their release injections cancel. The inverter's output (amp) is sampled onto ref at its auto-zero level while reset is high, and it is followed onto held until the strobe. At the strobe a clocked regenerative latch compares held with ref, and a set-reset latch keeps the result until the next strobe. ref and held have the same 24 fF capacitor and the same complementary switch, so the latch's kickback is common to both. No gain stage follows amp while it moves slowly through mid-rail during integration, because the decision forms in one fast event at the strobe.
 
-The timing block is a two-bit twisted-ring counter (a, b) with the next state a' = window & !b and b' = window & a. The states 00, 10, 11 and 01 are p = 0, 1, 2 and 3. Reset is !b, the DEM state is !a (equal to bit 0 of p while p is 2 or 3), and the decision flip-flop loads only while p is 3. DEM does not toggle at reset release or at the strobe, which keeps switch charge away from both ends of the integration. The three flip-flops are static master-slave cells with clocked feedback, clocked by clk_h through a NAND with en_h, so the clock stops while en is low.
+The timing block is a two-bit twisted-ring counter (a, b) with the next state a' = window & !b and b' = window & a. The states 00, 10, 11 and 01 are p = 0, 1, 2 and 3. The DEM state is !a (equal to bit 0 of p while p is 2 or 3). The strobe is the first half of p = 0 (clk high), so the latch fires on the clock edge that ends p = 3. Reset is !b, held low until the strobe has ended, so the integrator holds while the latch decides and is reset for the last 1.5 us of the four. DEM does not toggle at reset release or at the strobe, which keeps switch charge away from both ends of the integration. The two counter flip-flops are static master-slave cells with clocked feedback, clocked by clk_h through a NAND with en_h, so the clock stops while en is low. The set-reset latch is held with out low while en is low.
 
-The table lists the currents at the typical corner with en high.
+The table lists the currents at the typical corner with en high. The last two rows were measured with the two decision inverters that the latch replaced (Section 10). The latch draws current only at the strobe, so the first inverter alone should take about half of the 65 uA, but that was not measured again.
 
 | Branch | Current |
 |---|---|
 | IBIAS1 and IBIAS2 | 2I each (8 uA) |
 | IBIAS3 | 8I (32 uA) |
-| Decision inverters | about 65 uA |
-| Whole comparator from vdda, reset and integration | 113 uA |
+| First and second decision inverters, before the latch | about 65 uA |
+| Whole comparator from vdda, reset and integration, before the latch | 113 uA |
 
-With en low the tail gates are pulled to vdda, the decision stage header is off and the clock is stopped, so no static current flows.
+With en low the tail gates are pulled to vdda, the decision stage header is off, the latch is precharged and the clock is stopped, so no static current flows.
 
 ## 2. Level shifters
 
@@ -111,4 +111,19 @@ With the bank simulated from its extraction, the A and B buses carry about 263 f
 | slow_cold | 3 | +0.015 |
 | fast_hot | 4 | +0.030 |
 
-At slow_cold the first case (load mirror +3 sigma) ended its first decision 0.4 mV below the reset level and its second 42 mV above it, and the second case (-3 sigma) ended 36 mV below and 6.3 mV above. The residual of the load mirror's error is therefore about +36 and -15 mV on the integrator, as large as the 21 mV swing of 0.2% of I, where the schematic bank left about ±9 mV. The same miss holds at duty 0.45 and 0.55 and at a window skew of ±50 ns. The likely cause, not yet confirmed by a run, is the charge that each DEM edge leaves on the heavier bus nodes. comparator_decision, comparator_duty and comparator_skew stand in signoff/pending until the comparator is reworked for the drawn bank's loads.
+At slow_cold the first case (load mirror +3 sigma) ended its first decision 0.4 mV below the reset level and its second 42 mV above it, and the second case (-3 sigma) ended 36 mV below and 6.3 mV above. The residual of the load mirror's error is therefore about +36 and -15 mV on the integrator, as large as the 21 mV swing of 0.2% of I, where the schematic bank left about ±9 mV. The same miss holds at duty 0.45 and 0.55 and at a window skew of ±50 ns. The likely cause, not yet confirmed by a run, is the charge that each DEM edge leaves on the heavier bus nodes. These are the figures of the decision inverter that Section 10 replaces.
+
+## 10. Clocked latch
+
+The second decision inverter and the decision flip-flop were replaced by the track-and-hold, the clocked regenerative latch and the set-reset latch of Section 1. The whole-IP runs with mismatch had stopped while that chain crossed mid-rail during integration (whole-IP design notes, Section 15), and the extracted bank left one slow_cold decision wrong (Section 9). The table lists the bench figures with the latch, made by `signoff sim signoff/tutsen.toml comparator --corner CORNER` on the extracted core and bank, every other block from its schematic. Each run covers the plain case, duty 0.45 and 0.55 and a window skew of -50 and +50 ns, and every one of them gave the same correct count and threshold as the plain case.
+
+| Corner | correct | threshold_pct | swing_mv | skew_ns |
+|---|---|---|---|---|
+| typical | 4 | +0.015 | 32.96 | 0.48 at most |
+| slow_cold | 4 | +0.015 | 21.23 | 0.53 at most |
+| fast_hot | 4 | +0.030 | 48.99 | 0.50 at most |
+
+The integrator ends exactly as it did with the inverter, so the load mirror's residual on the extracted bank is unchanged (Section 9). At slow_cold the first case (load mirror +3 sigma) still ends only 0.5 to 0.8 mV below the reset level, and the latch now resolves it correctly where the inverter chain did not. That margin is small against the 21 mV swing, and the cause of the larger residual on the extracted bank is still open. Each corner's run costs about 4 minutes of wall time for its five transient cases side by side.
+
+
+The crossings runs then showed the comparator deciding the same way in all four cases at ss and ff with vdda at 3.0 V and 125 C (crossings design notes, Section 4.1). The unit pairs under test had only 0.29 V of Vsd there, between tails near sc and drains one load-mirror Vgs above ground, so they left saturation and their two devices differed by 1.2% of I. The load mirror was widened from 4/10 to 16/10 um and XM3 from 15/10 to 60/10 um, with load_3sigma following the new size, to lower sum_m and sum_p. With the latch, the bench then made 4 of 4 decisions at ss_hot (+0.030%), ff_hot_low (+0.030%) and ss_cold (+0.030%) (`signoff sim scripts/crossings.toml comparator --corner CORNER --samples 0`). At the locked corners, in a full sign-off run made by hand that was stopped before its end, the decisions stayed 4 of 4, but the threshold moved to +0.030% at typical and slow_cold and to +0.059% at fast_hot, outside the ±0.05% of comparator_threshold. The widening was therefore taken back, and the miss at 3.0 V and 125 C stands in signoff/pending. The cause of the threshold shift was not found, and the next step is to raise sc rather than lower the sum nodes.

@@ -95,3 +95,18 @@ Only runs with mismatch drive the integrator that far within one phase, which is
 | Sparse 1.3 instead of KLU | of the six typical and slow_cold samples, three stopped (48.27, 28.25 and 48.30 us) and three ran past 30 us before the run was ended |
 
 The next step is a design change rather than a setting: a clocked regenerative latch in place of the decision inverter and the transparent master, so that only the auto-zeroed first stage moves slowly and the decision forms in one fast event at the strobe. It is not made yet.
+
+## 16. Clocked latch and the powered-up reads
+
+The comparator's decision inverter and decision flip-flop were replaced by a clocked regenerative latch (comparator design notes, Section 10). The fast_hot search and its three mismatch samples were then run again with `signoff sim signoff/tutsen.toml search --corner fast_hot` on the extracted core and bank. The table compares the stops with those of the full sign-off run of Section 15.
+
+| Run | Inverter chain | Clocked latch |
+|---|---|---|
+| fast_hot | main run stopped at 50.0 us | main run finished (1365 s), code 001; the -40 C read failed at its operating point |
+| fast_hot sample 1 | main run stopped at 68.3 us | finished, code 100, pair_excess 0.007 pp, 24.9 C |
+| fast_hot sample 2 | -40 C read stopped at 6.0 us | main run stopped at 31.50 us |
+| fast_hot sample 3 | finished, code 010, 11.8 C | finished, code 010, 11.8 C |
+
+Sample 2 was repeated up to its stop with the comparator's nodes saved. The stop falls on the first step of the clk_dem rising edge at 31.50 us, where DEM toggles in the middle of an integration. At that instant every comparator node was still, the latch was precharged, amp sat 0.41 V below ref and no node of the decision path was near mid-rail. The latch therefore removed the crossing that Section 15 found, and this stop has another cause that was not found.
+
+The -40 C read of the fast_hot run failed in its operating point. Newton, dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the last iterate was NaN. The failure is not tied to a temperature or a device: in the same deck the read's operating point converged at -39 and -30 C and failed at 0 C, and with itl1 = 400 it converged at -40 C for the nominal run but not for sample 2. With the supplies up the whole IP has many DC solutions (level shifters, counter, latches, start-up), so the solver's path decides. A hand run of the sample 2 read at -40 C with vdda powered up from 0 V over 1 us passed its operating point and the core's turn-on and reached 20 us (55 s of analysis time). After the comparator's load mirror was widened (comparator design notes, Section 10), the main run of fast_hot sample 1 failed the same way at its own operating point, and the same deck with both supplies ramped from 0 V over 1 us ran through its operating point and the first 30 us. The search and published benches therefore power both supplies up from 0 V over 1 us in every run, before en at 1 us, so that every operating point is the unpowered one.
