@@ -57,7 +57,7 @@ The plan was reviewed twice before and during the first design work, each time b
      - On a 1 ms vdda ramp with en high, ready rises when sc leaves vdda at about 2 V, and the search runs before the core and comparator can regulate, so a 3-sigma pair may be kept.
      - major
      - ready is the AND of a live core, a supply threshold and en. The threshold first followed the core's own two gate drops plus a PTAT voltage, and since DR15 it compares vg with a copy of the core current.
-     - Row ready_margin, bench startup at ramp_s = 1 ms: ready rises 0.037 V or more above the supply at which the core regulates within 0.2% (full sign-off run made by hand before CI). The whole-IP search during a 1 ms ramp is not run yet and stays in signoff/pending.
+     - Row ready_margin, bench startup at ramp_s = 1 ms: ready rises 0.037 V or more above the supply at which the core regulates within 0.2% (full sign-off run made by hand before CI). ``make powerup-slow-ramp`` (scripts/slow_ramp.toml, slow_cold, 1 ms vdda ramp, en high, extracted core and bank): ready rose at vdda = 2.586 V, 0.062 V above where the core regulates, the search began at 2.629 V and ended with done and code 1, as the normal start. The same case at ss, 3.0 V, 125 C ended on code 1 with ready at 2.957 V (power-up design notes, Section 4).
    * - DR10
      - An inverting level_down for ready reads 1 while vdda is absent, so the controller searches a dead core and keeps pair 0.
      - major

@@ -28,22 +28,22 @@ tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw
 
 The table lists the locked rows and the project's own rows with the figure of the last run that made each. The Brokaw core and the survivor bank are drawn, and every bench simulates them from their extracted layouts (capacitance only, checked by LVS in signoff/core.toml and signoff/bank.toml); every other block is simulated from its schematic. `signoff/pending` lists every row that is not met, with its reason.
 
-The figures come from a full `signoff run signoff/tutsen.toml` made by hand on the tree that was then committed, and the clean-clone CI run at commit 723a898 (`.ci/run`, empty HOME) printed the same figures for every row it judged. That CI run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml and SIGNOFF OPEN for signoff/tutsen.toml, with every failure on the pending list. It took 2779 s (46.3 min) of wall time on 8 cores, 1.3 min over the 45 minutes allowed (dr3_cpu in signoff/pending), of which the spec check of signoff/tutsen.toml took 2615 s.
+The figures come from the clean-clone CI run of commit eb94b32 (`.ci/run`, empty HOME), unless a row names another run. That run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml. For signoff/tutsen.toml it failed on function_corners, output_valid and vce_search, whose fast_hot search stopped at 69.0 us and which were not then on the pending list; the pending list was completed with them afterwards, and every other failure was on it. It took 62.2 min of wall time on 8 cores (dr3_cpu in signoff/pending).
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
 | function_typical | at most 2.5 C | 0.022 C | typical, no mismatch | extracted core and bank |
-| function_corners | at most 2.5 C | typical 0.022 C, slow_cold 0.74 C, fast_hot stopped at 50.0 us | fast_hot | extracted core and bank; pending |
+| function_corners | at most 2.5 C | typical 0.022 C, slow_cold 0.74 C, fast_hot stopped at 69.0 us | fast_hot | extracted core and bank; pending |
 | supply_current | at most 120 uA | 44.9 uA | typical | extracted core and bank |
-| output_valid | at most 300 us | 152.1 us typical, 151.9 us slow_cold | fast_hot gave no figure | pending |
-| vce_search (own) | at most 1.2 V | 0.438 V | slow_cold | pending for fast_hot |
-| temp_error, pair_excess | at most 2.5 C, at most 0.2 pp | 11.5 C and 11.8 C, 0 pp (typical and fast_hot sample 3) | 7 of 9 samples stopped | pending |
+| output_valid | at most 300 us | 152.1 us typical, 155.6 us slow_cold | fast_hot gave no figure | extracted core and bank; pending |
+| vce_search (own) | at most 1.2 V | 0.406 V | typical | extracted core and bank; pending for fast_hot |
+| temp_error, pair_excess | at most 2.5 C, at most 0.2 pp | 4.1 to 24.6 C, 0 to 0.015 pp over the seven samples that finished | fast_hot samples 1 and 2 stopped | extracted core and bank; pending |
 | published_code | code 5 | 5 | every corner | extracted bank |
 | published_order | winners in order | 1 | every corner | extracted bank |
 | dr7_code (own) | code 1 | 1 | slow_cold, rotated offsets | extracted bank |
-| comparator_decision | at least 4 of 4 | 3 | slow_cold | extracted bank; pending |
-| comparator_duty, comparator_skew (own) | at least 4 of 4 | 3 | slow_cold | extracted bank; pending |
-| comparator_threshold (own) | within ±0.05% of I | +0.030% | fast_hot | extracted bank |
+| comparator_decision | at least 4 of 4 | 4 | every corner | extracted bank |
+| comparator_duty, comparator_skew (own) | at least 4 of 4 | 4 | slow_cold | extracted bank |
+| comparator_threshold (own) | within ±0.05% of I | +0.044% | fast_hot | extracted bank |
 | buffer_phase_margin | at least 55 deg | 63.9 deg | fast_hot | extracted core |
 | buffer_margin_temp (own) | at least 55 deg at -40 and 125 C | 63.9 deg | fast_hot, 125 C | extracted core |
 | core_phase_margin | at least 45 deg | 67.2 deg | slow_cold | extracted core and bank |
@@ -74,7 +74,7 @@ The search bench runs the whole IP with the controller in d_cosim: one search at
 | ss, 3.0 V, 125 C, the same | 25.1 CPU-min | hand sign-off run |
 | published, one search | 15.5 to 16.4 CPU-min | hand sign-off run |
 
-A search costs more than twice the 10 CPU-min budget of DR3, because ngspice sets trtol to 1 under XSPICE and each clk_dem edge then costs about 120 time points; every looser setting tried stopped with "timestep too small". Seven of the nine mismatch samples and the fast_hot run stop the same way, each while a comparator decision crosses mid-rail during integration, so those rows stand in signoff/pending (whole-IP design notes, Section 15). The two samples that finished chose codes 4 and 2 with 0 pp above the bank's best pair and read 11.5 C and 11.8 C of error, which the npn13G2 area draw explains (below).
+A search costs more than twice the 10 CPU-min budget of DR3, because ngspice sets trtol to 1 under XSPICE and each clk_dem edge then costs about 120 time points; every looser setting tried stopped with "timestep too small". In the CI run of commit eb94b32, with the comparator's clocked latch, every typical and slow_cold run and mismatch sample ran to its end, and a search with its reads cost about 26 to 31 CPU-min. The fast_hot run stopped at 69.0 us and its samples 1 and 2 at 129.0 and 31.50 us, so those rows stand in signoff/pending (whole-IP design notes, Section 16). The seven samples that finished chose their pair within 0.015 pp of the bank's best and read 4.1 to 24.6 C of error, which the npn13G2 area draw explains (below).
 
 The runs below were made outside CI on the schematic, typical corner, without mismatch unless a row says otherwise. They are not sign-off figures.
 
@@ -82,9 +82,11 @@ The runs below were made outside CI on the schematic, typical corner, without mi
 |---|---|---|
 | Power-up, both supplies on 1 us ramps with en high | same search as a normal start, code 001, no pair on two buses, ptat_ratio 1.0089 on the boot pair | `make powerup`, case together |
 | Power-up, vdda 100 us before vddd | boot pair alone connected while vddd is absent, then the normal search, code 001 | `make powerup`, case vdda_first |
+| Search through a 1 ms vdda ramp with en high, slow_cold (DR9) | ready at vdda = 2.586 V, 0.062 V above regulation, done with code 1 as the normal start; at ss, 3.0 V, 125 C also code 1 | `make powerup-slow-ramp`, extracted core and bank |
 | Power-up, vddd first, vdda on a 300 us ramp | ready at vdda = 3.074 V, done, but code 2 against the normal 1 (a listed miss) | `make powerup`, case vddd_first |
 | Core and output over the HBT sections | error against the datasheet curve from -0.55 to +0.21 C | `make hbt-sweep` |
 | Error split by source at 125 C, 3 sigma, diagnostic | npn13G2 area draw 53.9 C, survivor pair 0.74 C, output mirror 0.24 C, Rout to R1 0.24 C, buffer offset 0.40 C | `make error-split` |
+| Block benches at five crossings of process, supply, temperature and passives | 65 of 75 row figures met; the comparator (decision inverter before the latch) missed at 3.0 V and 125 C, and ready never rose at ss, 125 C with fast passives (listed in signoff/pending) | `make crossings`, extracted core and bank |
 | npn13G2 area draw, 1 sigma at 125 C, diagnostic | 1:8 as built 18.0 C, 4:32 arrays 6.9 C, 4:44 arrays 6.0 C (three attempts, 10 seeds, every corner) | `make npn-arrays` |
 
 ## Tools

@@ -64,7 +64,7 @@ The table lists the figures, each with its verdict.
 | shifter_rest | 1 | 1 met | 1 met | 1 met | 1 met | 1 met |
 | p4_core_shift | at most 0.1% | 0.010 met | 0.021 met | 0.033 met | 0.010 met | 0.033 met |
 
-Of 75 row figures, 65 were met, 8 missed and 2 failed. Every miss and stop falls in the comparator and the start-up (Section 4). The core loop, the buffer, the shifters and the P4 step hold every row at every crossing, with their least margins at ss_cold_fast_passives (buffer_margin_temp 62.6 deg at 125 C) and ff_hot_low (p4_core_shift 0.033%).
+The comparator rows were made with the decision inverter and decision flip-flop that the clocked latch has since replaced (comparator design notes, Section 10). Of 75 row figures, 65 were met, 8 missed and 2 failed. Every miss and stop falls in the comparator and the start-up (Section 4). The core loop, the buffer, the shifters and the P4 step hold every row at every crossing, with their least margins at ss_cold_fast_passives (buffer_margin_temp 62.6 deg at 125 C) and ff_hot_low (p4_core_shift 0.033%).
 
 bank_pair gave a systematic pair error below 1e-7 % at every crossing. The table lists its operating point, which its ideal bias source sets apart from the process.
 
@@ -102,6 +102,8 @@ The change proposed is to lower the gate level of the load mirror and of XM3 so 
 signoff sim scripts/crossings.toml comparator --corner ss_hot --samples 0 --seed 1 -j 1
 ```
 
+That change was then made together with the clocked latch (16/10 um load mirror, 60/10 um XM3). The same command gave 4 of 4 in every case at ss_hot, ff_hot_low and ss_cold, with a threshold of +0.030% of I, while ss_cold_fast_passives and ff_hot_slow_passives were not rerun. At the locked fast_hot corner the threshold moved to +0.059%, outside the ±0.05% of comparator_threshold, so the widening was taken back and the comparator keeps its 4/10 um load mirror (comparator design notes, Section 10). With the latch and that mirror the crossings were not rerun, and the miss stands in signoff/pending with its cause.
+
 ### 4.2 Start-up at ss, 125 C and fast passives
 
 At ss_cold_fast_passives the dr15_ready_supply run at 125 C on the 1 ms ramp gave no figure, because ready never rose. The core regulated within 0.2% only at vdda = 2.985 V, 15 mV below the end of the ramp. At the end of the run vg stood at 0.366 V against a start-up reference (ref) of 0.378 V, while at ss_hot ready rose with vg 62 mV above ref. The cascode of Q2 had 38 mV of Vds left.
@@ -122,6 +124,9 @@ At ss_cold the comparator run with window 50 ns early stopped with "timestep too
 signoff sim scripts/crossings.toml comparator --corner ss_cold --samples 0 --seed 1 -j 1
 ```
 
+With the clocked latch and the widened load mirror of Section 4.1, all five ss_cold runs went to their ends.
+
+
 ## 5. Not run
 
-The whole-IP benches were not run at the crossings. One search with its force reads costs 22.7 to 25.1 CPU-min and one published run 15.5 to 16.4 CPU-min (tutsen overview, Whole-IP runs), above the 15 CPU-min allowed for a single run here. output_match was not run, because its only row, output_ratio, is a 30-sample statistic that `--samples 0` leaves out. No crossing was run with mismatch. The start-up at ss_cold_fast_passives was not run on the 1 us ramp at 125 C, and no change proposed in Section 4 was simulated.
+The whole-IP benches were not run at the crossings. One search with its force reads costs 22.7 to 25.1 CPU-min and one published run 15.5 to 16.4 CPU-min (tutsen overview, Whole-IP runs), above the 15 CPU-min allowed for a single run here. output_match was not run, because its only row, output_ratio, is a 30-sample statistic that `--samples 0` leaves out. No crossing was run with mismatch. The start-up at ss_cold_fast_passives was not run on the 1 us ramp at 125 C, and the change proposed in Section 4.2 was not simulated.

@@ -84,15 +84,15 @@ The table lists the figures that the report read from each run. The code is comp
 | vdda_at_search_v | 2.629 | 2.998 |
 | ptat_ratio | 1.0067 | 1.0088 |
 | double_connections | 0 up to the stop | 0 |
-| done | none, stopped at 943.316 us | 1 |
-| t_done_us | | 1111.506 |
-| code | | 1 |
-| code_match | | 1 |
-| analysis CPU (min) | 69.1 up to the stop | 86.2 |
+| done | 1 | 1 |
+| t_done_us | 987.51 | 1111.506 |
+| code | 1 | 1 |
+| code_match | 1 | 1 |
+| analysis CPU (min) | 112.9 | 86.2 |
 
-At -40 C, ready rose at vdda = 2.586 V, 62 mV above the supply at which V(R1) came within 0.2% of its level, and the first window opened 14.7 us later at 2.629 V, while vdda was still rising at 3.0 mV/us. The startup bench on the schematic gives ready at 2.587 V at this corner and temperature on the same ramp. Four comparisons followed, and in each pair 1 stayed on the B bus against pairs 0, 2, 3 and 4 on A, as in the normal start. No pair was selected to two buses. The run then stopped in the fifth comparison (Section 5), so it gives neither done nor a code.
+At -40 C, ready rose at vdda = 2.586 V, 62 mV above the supply at which V(R1) came within 0.2% of its level, and the first window opened 14.7 us later at 2.629 V, while vdda was still rising at 3.0 mV/us. The startup bench on the schematic gives ready at 2.587 V at this corner and temperature on the same ramp. Pair 1 stayed on the B bus in all seven comparisons, as in the normal start, and done rose at 987.51 us with code 1, while vdda was still rising. No pair was selected to two buses. The first run of this case, with the comparator's decision inverter that the clocked latch has since replaced, stopped in the fifth comparison (Section 5). The -40 C figures in the table come from the run with the latch (comparator design notes, Section 10), and the 125 C figures from the run before it.
 
-At 125 C, ready rose at vdda = 2.957 V, 76 mV above the regulation point and 1 mV from the startup bench's 2.958 V. The first window opened at 1001.006 us, 1 us after the end of the ramp, so this search ran on a steady supply. Pair 1 won all seven comparisons, and done rose 110.5 us after the first window, as in the normal start, with code 1. This is the one run of the two that meets every check (powerup_ok = 1).
+At 125 C, ready rose at vdda = 2.957 V, 76 mV above the regulation point and 1 mV from the startup bench's 2.958 V. The first window opened at 1001.006 us, 1 us after the end of the ramp, so this search ran on a steady supply. Pair 1 won all seven comparisons, and done rose 110.5 us after the first window, as in the normal start, with code 1. Both runs meet every check (powerup_ok = 1).
 
 At -40 C the run took about 167 time points per microsecond while the core waited for ready and about 257 during the search. The 125 C run took 209,988 time points in all.
 
@@ -102,4 +102,4 @@ Case 3 stopped with "timestep too small" on Q1 (xdut.xcore.xq1) at 54.61 us with
 
 The first runs of cases 0 and 1 used a 200 ns step limit and stopped the same way on Q1 at the first clock edge (0.50 us and 1.50 us), before en in case 0 and 0.5 us after the ramps in case 1. The 50 ns limit removed both stalls. ngspice names Q1 in every such stop, but the name is stale (whole-IP design notes, Section 10).
 
-Case 4 at slow_cold stopped with "timestep too small" at 943.316 us with a 20 ns step limit, after 69.1 CPU-min and 164,765 time points. That is 2.31 us into the fifth window (pair 5 on A against pair 1 on B) and 0.31 us after a clk_dem falling edge, with vdda at 2.829 V and rising. The steps had been at the 20 ns limit until the last few. V(R1) moved by 0.43 uV over the last 100 ns, so the core was steady, and the npn13G2 named in the message (xdut.xcore.x35 of the extracted core) does not point at the cause. The comparator's nodes were not saved, so what moved at the stop is not known from this run. It has the form of the stops of the mismatch samples (whole-IP design notes, Section 15): the core steady and the comparator integrating, away from any clock edge. No second step limit was tried, because each try takes about 70 CPU-min to reach the stop. The next try is `make powerup-slow-ramp SLOW_RAMP_TMAX=1e-8`, with the comparator's decision chain added to the saved nodes.
+The first run of case 4 at slow_cold, with the decision inverter, stopped with "timestep too small" at 943.316 us with a 20 ns step limit, after 69.1 CPU-min and 164,765 time points. That is 2.31 us into the fifth window (pair 5 on A against pair 1 on B) and 0.31 us after a clk_dem falling edge, with vdda at 2.829 V and rising. The steps had been at the 20 ns limit until the last few. V(R1) moved by 0.43 uV over the last 100 ns, so the core was steady, and the npn13G2 named in the message (xdut.xcore.x35 of the extracted core) does not point at the cause. The comparator's nodes were not saved, so what moved at the stop is not known from this run. It has the form of the stops of the mismatch samples (whole-IP design notes, Section 15): the core steady and the comparator integrating, away from any clock edge. No second step limit was tried. With the clocked latch in the comparator the same command, with the same 20 ns step limit, ran to done (Section 4).
