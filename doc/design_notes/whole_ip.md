@@ -112,3 +112,5 @@ Sample 2 was repeated up to its stop with the comparator's nodes saved. The stop
 The -40 C read of the fast_hot run failed in its operating point. Newton, dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the last iterate was NaN. The failure is not tied to a temperature or a device: in the same deck the read's operating point converged at -39 and -30 C and failed at 0 C, and with itl1 = 400 it converged at -40 C for the nominal run but not for sample 2. With the supplies up the whole IP has many DC solutions (level shifters, counter, latches, start-up), so the solver's path decides. A hand run of the sample 2 read at -40 C with vdda powered up from 0 V over 1 us passed its operating point and the core's turn-on and reached 20 us (55 s of analysis time). After the comparator's load mirror was widened (comparator design notes, Section 10), the main run of fast_hot sample 1 failed the same way at its own operating point, and the same deck with both supplies ramped from 0 V over 1 us ran through its operating point and the first 30 us. The search and published benches therefore power both supplies up from 0 V over 1 us in every run, before en at 1 us, so that every operating point is the unpowered one.
 
 The clean-clone CI run of commit eb94b32 (`.ci/run`, extracted core and bank, both supplies ramped from 0 V in every run) gave the following stops. Every typical and slow_cold run and mismatch sample ran to its end. The fast_hot run stopped at 69.0 us, its sample 1 at 129.0 us and its sample 2 at 31.50 us, each on a step of 6.25e-20 s, and fast_hot sample 3 finished. The seven samples that finished chose their pair within 0.015 pp of the bank's best and read 4.1 to 24.6 C of error, which the npn13G2 area draw explains.
+
+A full sign-off run made by hand during this work, with other simulations beside it on the machine, lost every search run to the bench's 30-minute time-out. The main runs had taken 29 CPU-min of analysis time, and the runs were stopped in their first force read, so they measured nothing. The search time-out is now 60 minutes and the published one 40, and the clean-clone CI run of commit eb94b32 finished every search and published run within them.
