@@ -19,6 +19,10 @@ include scripts/powerup.mk
 include scripts/npn_arrays.mk
 include scripts/layout.mk
 include scripts/crossings.mk
+include model/stats.mk
+include model/model.mk
+include flow/flow.mk
+include scripts/datasheet.mk
 
 # ---------------------------------------------------------------------------
 # Generated netlists

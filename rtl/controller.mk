@@ -10,6 +10,7 @@ VLNGGEN         := /usr/local/share/ngspice/scripts/vlnggen
 LOGIC_DIR       := build/logic
 LOGIC_BENCH     := tests/logic/controller_tb.sv
 LOGIC_RESET     := tests/logic/controller_reset_tb.sv
+BANK_MODEL      := model/survivor_bank.sv
 IVERILOG        := iverilog -g2012 -Wall -Wno-timescale
 
 .PHONY: cosim logic-bench logic-reset
@@ -43,12 +44,13 @@ logic-bench: $(LOGIC_DIR)/controller_tb.vvp
 logic-reset: $(LOGIC_DIR)/controller_reset_tb.vvp
 	vvp -n $<
 
-$(LOGIC_DIR)/controller_tb.vvp: $(LOGIC_BENCH) $(CONTROLLER_RTL)
+# the bank model is a second root unless the top is named
+$(LOGIC_DIR)/controller_tb.vvp: $(LOGIC_BENCH) $(CONTROLLER_RTL) $(BANK_MODEL)
 	mkdir -p $(LOGIC_DIR)
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) -s controller_tb -o $@ $^
 
-$(LOGIC_DIR)/controller_reset_tb.vvp: $(LOGIC_RESET) $(CONTROLLER_RTL)
+$(LOGIC_DIR)/controller_reset_tb.vvp: $(LOGIC_RESET) $(CONTROLLER_RTL) $(BANK_MODEL)
 	mkdir -p $(LOGIC_DIR)
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) -s controller_reset_tb -o $@ $^
 
 .DEFAULT_GOAL := $(CONTROLLER_SAVED_GOAL)

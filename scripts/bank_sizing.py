@@ -64,6 +64,14 @@ def read_errors(path):
     return errors
 
 
+def sigma_upper_bound(spread, samples, confidence=0.95):
+    """One-sided upper confidence bound of sigma from a sample spread."""
+    from scipy import stats
+    if samples < 2 or not 0 < confidence < 1:
+        raise ValueError("need two samples and 0 < confidence < 1")
+    return spread * math.sqrt((samples - 1) / stats.chi2.ppf(1 - confidence, samples - 1))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="mode", required=True)
@@ -83,12 +91,27 @@ def main(argv=None):
     errors.add_argument("--r", type=float, default=0.2)
     errors.add_argument("--n", type=int, default=8)
 
+    budget = sub.add_parser("budget", help="measured sigma against the sigma allowed")
+    budget.add_argument("file")
+    budget.add_argument("--r", type=float, default=0.2)
+    budget.add_argument("--P", type=float, default=0.99)
+    budget.add_argument("--n", type=int, default=8)
+
     args = parser.parse_args(argv)
     try:
         if args.mode == "sigma":
             print(f"sigma_max_pct = {max_sigma(args.r, args.P, args.n):.4f}")
         elif args.mode == "yield":
             print(f"bank_yield = {bank_yield(args.sigma, args.r, args.n):.5f}")
+        elif args.mode == "budget":
+            values = read_errors(args.file)
+            spread = statistics.stdev(values)
+            allowed = max_sigma(args.r, args.P, args.n)
+            print(f"samples = {len(values)}")
+            print(f"sigma_pct = {spread:.4f}")
+            print(f"sigma_upper95_pct = {sigma_upper_bound(spread, len(values)):.4f}")
+            print(f"sigma_allowed_pct = {allowed:.4f}")
+            print(f"within_budget = {int(spread <= allowed)}")
         else:
             values = read_errors(args.file)
             spread = statistics.stdev(values)

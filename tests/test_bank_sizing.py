@@ -72,3 +72,50 @@ def test_missing_file(tmp_path):
 def test_bad_rule_input(args):
     with pytest.raises(ValueError):
         bank_sizing.max_sigma(*args)
+
+
+# ---------------------------------------------------------------------------
+# Budget against the mismatch runs
+# ---------------------------------------------------------------------------
+
+def write_spread(path, spread):
+    # 30 values with a sample sigma of exactly spread
+    values = [spread * (1 if i % 2 else -1) * (30 / 29) ** -0.5 for i in range(30)]
+    path.write_text("".join(f"{seed} {value}\n" for seed, value in enumerate(values, 1)))
+
+
+def test_upper_bound_thirty_samples():
+    # one-sided 95%, chi-square of 29 degrees of freedom at 0.05 is 17.708
+    assert bank_sizing.sigma_upper_bound(0.3, 30) == pytest.approx(0.3 * (29 / 17.708) ** 0.5, rel=1e-4)
+
+
+def test_budget_within(tmp_path, capsys):
+    data = tmp_path / "errors.txt"
+    write_spread(data, 0.25)
+    assert bank_sizing.main(["budget", str(data)]) == 0
+    out = capsys.readouterr().out
+    assert "samples = 30" in out
+    assert "sigma_pct = 0.2500" in out
+    assert "sigma_allowed_pct = 0.3452" in out
+    assert "within_budget = 1" in out
+
+
+def test_budget_doubled_spread(tmp_path, capsys):
+    data = tmp_path / "errors.txt"
+    write_spread(data, 0.5)
+    assert bank_sizing.main(["budget", str(data)]) == 0
+    assert "within_budget = 0" in capsys.readouterr().out
+
+
+def test_budget_tighter_yield_allows_less(tmp_path, capsys):
+    data = tmp_path / "errors.txt"
+    write_spread(data, 0.3)
+    bank_sizing.main(["budget", str(data), "--P", "0.999"])
+    assert "within_budget = 0" in capsys.readouterr().out
+
+
+def test_budget_bad_file(tmp_path):
+    data = tmp_path / "errors.txt"
+    data.write_text("1 0.1\n2 garbled\n")
+    assert bank_sizing.main(["budget", str(data)]) == 1
+    assert bank_sizing.main(["budget", str(tmp_path / "none.txt")]) == 1

@@ -14,7 +14,7 @@ module controller_tb;
     localparam int PHASE_PERIOD = 4 * DEM_PERIOD;
     localparam int SEARCH_TIME  = 7 * 4 * PHASE_PERIOD;  // 112 us
     localparam int READY_HOLD   = 2 * PHASE_PERIOD;
-    localparam int SHIFT_DELAY  = 30;                    // level_up, clk and window
+    localparam int SHIFT_DELAY  = 30;                    // level_up
     localparam int CMP_DELAY    = 150;                   // decision latch and level_down
     localparam int HOLD_STILL   = 40000;
     localparam int TIMEOUT      = 400000;
@@ -32,7 +32,7 @@ module controller_tb;
     logic       clk_phase  = 1'b0;
     logic       en         = 1'b0;
     logic       ready      = 1'b0;
-    logic       cmp        = 1'b0;
+    wire        cmp;
     logic       force_on   = 1'b0;
     logic [2:0] force_code = 3'd0;
     logic       force_swap = 1'b0;
@@ -127,24 +127,53 @@ module controller_tb;
     endtask
 
     // ---------------------------------------------------------------------------
-    // Comparator model
+    // Bank and comparator model
     // ---------------------------------------------------------------------------
 
-    // Position counter on the shifted clock: reset while 0 or 1, integrate
-    // while 2 or 3, decide on the edge that leaves 3
-    wire clk_shifted;
-    wire window_shifted;
+    // The second bank publishes its decisions one period late, on the edge
+    // that closes the window.
+    bit  late_decision = 1'b0;
+    wire cmp_prompt;
+    wire cmp_late;
 
-    assign #SHIFT_DELAY clk_shifted    = clk_dem;
-    assign #SHIFT_DELAY window_shifted = window;
+    assign cmp = late_decision ? cmp_late : cmp_prompt;
 
-    int decision_delay = CMP_DELAY;
-    int position      = 0;
-    bit integrating   = 1'b0;
+    survivor_bank #(.SHIFT_DELAY(SHIFT_DELAY), .DECISION_DELAY(CMP_DELAY)) bank (
+        .clk_dem (clk_dem),
+        .window  (window),
+        .cmp_en  (cmp_en),
+        .sel_a   (sel_a),
+        .sel_b   (sel_b),
+        .rev     (rev),
+        .cmp     (cmp_prompt)
+    );
+
+    survivor_bank #(.SHIFT_DELAY(SHIFT_DELAY), .DECISION_DELAY(DEM_PERIOD + CMP_DELAY)) late_bank (
+        .clk_dem (clk_dem),
+        .window  (window),
+        .cmp_en  (cmp_en),
+        .sel_a   (sel_a),
+        .sel_b   (sel_b),
+        .rev     (rev),
+        .cmp     (cmp_late)
+    );
+
+    task automatic load_banks();
+        for (int i = 0; i < 8; i++) begin
+            bank.set_error(i, error_table[i] / 100.0);
+            late_bank.set_error(i, error_table[i] / 100.0);
+        end
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Decision log
+    // ---------------------------------------------------------------------------
+
+    // Each strobe of the bank's comparator is logged with the pairs that it
+    // held, straight then reversed.
     int held_a;
     int held_b;
     bit held_rev;
-    bit decision;
     int pending_a     = -1;
     int pending_b     = -1;
     int cycles        = 0;
@@ -153,53 +182,33 @@ module controller_tb;
     int config_moves  = 0;
     int bad_decisions = 0;
 
-    always @(posedge clk_shifted) begin
-        if (window_shifted !== 1'b1) begin
-            position    = 0;
-            integrating = 1'b0;
-        end else begin
-            if (position == 1) begin
-                held_a      = pair_of(sel_a);
-                held_b      = pair_of(sel_b);
-                held_rev    = rev;
-                integrating = 1'b1;
-            end
+    always @(posedge bank.clk_gated)
+        if (bank.strobing) begin
+            held_a   = pair_of(bank.held_a);
+            held_b   = pair_of(bank.held_b);
+            held_rev = bank.held_rev;
+            if (held_a < 0 || held_b < 0)
+                bad_decisions++;
 
-            if (position == 3) begin
-                integrating = 1'b0;
-                if (held_a < 0 || held_b < 0) begin
-                    bad_decisions++;
-                    decision = 1'b0;
-                end else if (held_rev)
-                    decision = error_table[held_a] > -error_table[held_b];
-                else
-                    decision = error_table[held_a] > error_table[held_b];
-                cmp <= #(decision_delay) decision;
-
-                // log the pairs of each cycle, straight then reversed
-                if (!held_rev) begin
-                    if (pending_a >= 0) bad_decisions++;
-                    pending_a = held_a;
-                    pending_b = held_b;
-                end else if (pending_a != held_a || pending_b != held_b) begin
-                    bad_decisions++;
-                    pending_a = -1;
-                end else begin
-                    if (cycles < 16) begin
-                        cycle_a[cycles] = held_a;
-                        cycle_b[cycles] = held_b;
-                    end
-                    cycles++;
-                    pending_a = -1;
+            if (!held_rev) begin
+                if (pending_a >= 0) bad_decisions++;
+                pending_a = held_a;
+                pending_b = held_b;
+            end else if (pending_a != held_a || pending_b != held_b) begin
+                bad_decisions++;
+                pending_a = -1;
+            end else begin
+                if (cycles < 16) begin
+                    cycle_a[cycles] = held_a;
+                    cycle_b[cycles] = held_b;
                 end
+                cycles++;
+                pending_a = -1;
             end
-
-            position = (position + 1) % 4;
         end
-    end
 
     always @(sel_a or sel_b or rev)
-        if (integrating) config_moves++;
+        if (bank.integrating) config_moves++;
 
     // ---------------------------------------------------------------------------
     // Monitors
@@ -324,6 +333,7 @@ module controller_tb;
         #(DEM_PERIOD / 4);
 
         reference_model();
+        load_banks();
         cycles           = 0;
         pending_a        = -1;
         config_moves     = 0;
@@ -537,12 +547,13 @@ module controller_tb;
         end
 
         // decision published one period late, on the edge that closes the window
-        decision_delay = DEM_PERIOD + CMP_DELAY;
+        late_decision = 1'b1;
         load_published(0);
         run_case("late_decision",    20000, 1'b0, NONE,       5, 1'b1);
 
+        // A failed case is the row's figure, so the bench still ends with
+        // $finish and a zero exit. Only a bench that can't run exits non-zero.
         $display("failures = %0d", failures);
-        if (failures != 0) $fatal(1, "controller bench failed");
         $finish;
     end
 

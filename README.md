@@ -91,7 +91,7 @@ The runs below were made outside CI on the schematic, typical corner, without mi
 
 ## Tools
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT (ihp-sg13g2), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, KLayout, Magic, Netgen, GNU make, Python 3 with numpy and pytest, and the sign-off command `signoff`. signoff judges the benches against the locked limits in signoff/tutsen.limits.toml. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that every failure stands on the pending list.
+The project needs the IHP SG13G2 PDK under PDK_ROOT (ihp-sg13g2), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (platform ihp-sg13g2), KLayout, Magic, Netgen, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. signoff judges the benches against the locked limits in signoff/tutsen.limits.toml. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that every failure stands on the pending list.
 
 ## Use
 
