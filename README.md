@@ -28,7 +28,7 @@ tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw
 
 The table lists the locked rows and the project's own rows with the figure of the last run that made each. The Brokaw core and the survivor bank are drawn, and every bench simulates them from their extracted layouts (capacitance only, checked by LVS in signoff/core.toml and signoff/bank.toml); every other block is simulated from its schematic. `signoff/pending` lists every row that is not met, with its reason.
 
-The figures come from the clean-clone CI run of commit eb94b32 (`.ci/run`, empty HOME), unless a row names another run. That run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml. For signoff/tutsen.toml it failed on function_corners, output_valid and vce_search, whose fast_hot search stopped at 69.0 us and which were not then on the pending list; the pending list was completed with them afterwards, and every other failure was on it. It took 62.2 min of wall time on 8 cores (dr3_cpu in signoff/pending).
+The figures come from the clean-clone CI run of commit 88164ff (`.ci/run`, empty HOME), unless a row names another run. That run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml and SIGNOFF OPEN for signoff/tutsen.toml, where every failure stands on the pending list, and its three planted faults each failed their row. It gave the same transistor figures as the run of commit eb94b32 before it. It took 88.1 min of wall time on 8 cores with up to four other simulations beside it (62.2 min for commit eb94b32, dr3_cpu in signoff/pending).
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -57,7 +57,20 @@ The figures come from the clean-clone CI run of commit eb94b32 (`.ci/run`, empty
 | shifter_delay (own) | at most 200 ns | 17.4 ns | slow_cold | schematic |
 | shifter_rest (own) | 1 | 1 | every corner | schematic |
 | logic_bench, logic_reset | 0 | 0 | | RTL |
-| model_agreement, winner_distribution, flow_routing, flow_setup, flow_hold | | not built | | pending |
+| model_agreement | at most 0.3 C | 0.042 C (typical 0.041, slow_cold 0.037) | fast_hot | model against the whole IP forced to the model's code, extracted core and bank |
+| winner_distribution | at least 0.01 | 7.4e-191 | | model, 10,000 banks; pending |
+| flow_routing | 0 | 0 | | controller routed by OpenROAD-flow-scripts |
+| flow_setup | at least 0 ns | 198.7 ns | slow | routed controller, parasitics extracted by OpenRCX |
+| flow_hold | at least 0 ns | 0.131 ns | fast | routed controller, parasitics extracted by OpenRCX |
+
+The planted faults are patches that the faults check applies to a copy of the project, each a slip that a designer could make. In the same CI run each failed its row, as the table shows.
+
+| Fault | Patch | Row | Figure under the fault |
+|---|---|---|---|
+| Mo one device short, which moves the model's output mirror ratio | tests/cases/fault_output_mo_short.patch | output_ratio | 14.35% against at most 0.10% |
+| load mirror chopper not swapping | tests/cases/fault_comparator_chopper.patch | comparator_decision | 2 of 4 decisions at every corner |
+| transition XOR inverted in the controller | tests/cases/fault_controller_xor.patch | logic_bench | 10 failures |
+| an open R1 segment in the drawn core (signoff/core.toml) | tests/cases/fault_core_r1_gap.patch | LVS of the core | mismatch |
 
 The drawn cells have their own configurations. `signoff run signoff/core.toml` passes DRC, LVS and extraction with core_phase_margin at 69.4 deg on the extracted core (worst corner slow_cold) and catches its planted layout fault (an open R1 segment) by LVS. `signoff run signoff/bank.toml` passes DRC, LVS and extraction with pair_sigma at 0.312% at slow_cold, against the 0.345% that the bank-sizing rule allows (300 samples). `make rules` finds no LU.b or wide-line spacing marker on either cell.
 
@@ -102,6 +115,6 @@ Two commands do all the set-up:
 | `make search` | builds the controller's d_cosim library and runs the whole IP at the typical corner, printing each cycle's winner, the code and the figures of the search bench |
 | `make test` | runs the project's own tests: the measurement and layout scripts (pytest), the controller's self-checking bench, its Icarus reset test and `make rules` on the drawn cells |
 
-Other targets are `make sim` (every block bench at one corner, CORNER=typical by default), `make corners`, `make mc` (the search bench with three mismatch samples), `make published`, `make curve` (the datasheet curve, from its own configuration scripts/curve.toml, which adds the curve bench to the sign-off configuration), `make powerup` (whole-IP power-up cases), `make powerup-slow-ramp` (the search through a 1 ms vdda ramp at slow_cold, from its own configuration scripts/slow_ramp.toml, SLOW_RAMP_TEMP=125 for the hot end), `make crossings` (every block bench at the five crossings of process, supply, temperature and passives, from scripts/crossings.toml), `make hbt-sweep` (core and output over the HBT sections), `make layout` (the drawn core and bank, GDS in build/layout and pictures in doc/), `make rules` (the project's LU.b and wide-line spacing script on both cells), `make pex` (the block benches on the extracted cells at every corner), and the diagnostics `make npn-arrays`, `make error-split`, `make pair-mismatch` and `make npn-mismatch`. CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each configuration in signoff/.
+`make model` runs the model bench at one corner (CORNER=typical): block runs at the corner, the real-number model model/tutsen_model.sv in Icarus with the controller RTL, and a whole-IP read forced to the model's code, printing error_c. `make model-corners` does the three corners, `make model-stats` the winner statistics of 10,000 sampled banks, `make flow` the controller through OpenROAD-flow-scripts with its slacks at the slow and fast corners, and `make datasheet` rebuilds doc/datasheet.md and its plots from the last sign-off run (DATASHEET_RUN, default build/signoff/tutsen) and the model statistics. Other targets are `make sim` (every block bench at one corner, CORNER=typical by default), `make corners`, `make mc` (the search bench with three mismatch samples), `make published`, `make curve` (the datasheet curve, from its own configuration scripts/curve.toml, which adds the curve bench to the sign-off configuration), `make powerup` (whole-IP power-up cases), `make powerup-slow-ramp` (the search through a 1 ms vdda ramp at slow_cold, from its own configuration scripts/slow_ramp.toml, SLOW_RAMP_TEMP=125 for the hot end), `make crossings` (every block bench at the five crossings of process, supply, temperature and passives, from scripts/crossings.toml), `make hbt-sweep` (core and output over the HBT sections), `make layout` (the drawn core and bank, GDS in build/layout and pictures in doc/), `make rules` (the project's LU.b and wide-line spacing script on both cells), `make pex` (the block benches on the extracted cells at every corner), and the diagnostics `make npn-arrays`, `make error-split`, `make pair-mismatch` and `make npn-mismatch`. CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on each configuration in signoff/.
 
-The datasheet is doc/datasheet.md, the design review is doc/design_review.rst, and the failures met on the way are in doc/design_notes/.
+The datasheet is doc/datasheet.md, which `make datasheet` generates from doc/datasheet.template.md and a sign-off run, the design review is doc/design_review.rst, and the failures met on the way are in doc/design_notes/.

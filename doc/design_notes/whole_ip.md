@@ -114,3 +114,30 @@ The -40 C read of the fast_hot run failed in its operating point. Newton, dynami
 The clean-clone CI run of commit eb94b32 (`.ci/run`, extracted core and bank, both supplies ramped from 0 V in every run) gave the following stops. Every typical and slow_cold run and mismatch sample ran to its end. The fast_hot run stopped at 69.0 us, its sample 1 at 129.0 us and its sample 2 at 31.50 us, each on a step of 6.25e-20 s, and fast_hot sample 3 finished. The seven samples that finished chose their pair within 0.015 pp of the bank's best and read 4.1 to 24.6 C of error, which the npn13G2 area draw explains.
 
 A full sign-off run made by hand during this work, with other simulations beside it on the machine, lost every search run to the bench's 30-minute time-out. The main runs had taken 29 CPU-min of analysis time, and the runs were stopped in their first force read, so they measured nothing. The search time-out is now 60 minutes and the published one 40, and the clean-clone CI run of commit eb94b32 finished every search and published run within them.
+
+## 17. The fast_hot stops are numerical
+
+The fast_hot stops were examined again on a copy of the tree, with the nominal search (`signoff sim signoff/tutsen.toml search --corner fast_hot --samples 0`, stop at 69.0012 us after 7.5 min) and with mismatch sample 2 as a shorter case (stop at exactly 31.50 us after 3.5 min). The core was still up to the failing step in both. The following table lists the levels of sample 2 over the last 0.24 us and of the nominal run.
+
+| Quantity | Sample 2, 31.26 to 31.50 us | Nominal, to 69.0 us |
+|---|---|---|
+| vb | 0.6630 V | |
+| c1, c2 | 0.3939 V, 0.3959 V | |
+| e2, ve | 0.1582 V, 0.0847 V | |
+| vg | 1.2252 V | 1.2168 V |
+| one Q2 unit | Vbe 0.5048 V, Vbc +0.267 V, Ic 0.765 uA, substrate 85 pA | Vce 0.236 V |
+| Q1 | Vbe 0.578 V, Ic 5.95 uA | Vce 0.310 V |
+
+Q2 sits in the mild forward base-collector bias that it has at every corner, and nothing in the core moves at the stop. Every stop falls on a clk_dem edge while the clock buffer's input passes 25 to 30% of vddd. After the stop every device of the connected circuit reads NaN, except the two grounded dummy npn13G2. ngspice retries a rejected step from the iterate that failed, so one NaN iterate at an edge collapses the step to 6.25e-20 s whatever the tolerances. The npn13G2 unit that the message names is the device that reported the failure, and the NaN was not traced to where it starts.
+
+The settings in the table below were run on sample 2. None of them is taken, because none runs the nominal search to its end.
+
+| Setting | Result |
+|---|---|
+| abstol 1e-9, itl4 = 40, gmin 1e-10, Sparse instead of KLU, avalanche off in a copy of the HBT model | same stop at 31.50 us |
+| abstol 1e-8, abstol 1e-6, method = trap, maxord = 1 | stop moved to another clock edge (27.0, 28.5, 31.0 and 1.5 us) |
+| 20 ns clock edges in place of 5 ns | stop 5.6 ns into the edge at 30.0 us |
+| cshunt 1 fF on every node | sample 2 passed 31.50 us, the nominal run stopped at 117.0 us instead of 69.0 us |
+| cshunt 10 fF | sample 2 passed 31.50 us, vout moved by 3.0 mV at 20 us; the nominal run was not finished |
+
+With maxord = 1 ngspice named a node of the clk_dem level shifter instead of Q2.
