@@ -28,7 +28,7 @@ tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw
 
 The table lists the locked rows and the project's own rows with the figure of the last run that made each. The Brokaw core and the survivor bank are drawn, and every bench simulates them from their extracted layouts (capacitance only, checked by LVS in signoff/core.toml and signoff/bank.toml); every other block is simulated from its schematic. `signoff/pending` lists every row that is not met, with its reason.
 
-The figures come from the clean-clone CI run of commit 88164ff (`.ci/run`, empty HOME), unless a row names another run. That run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml and SIGNOFF OPEN for signoff/tutsen.toml, where every failure stands on the pending list, and its three planted faults each failed their row. It gave the same transistor figures as the run of commit eb94b32 before it. It took 88.1 min of wall time on 8 cores with up to four other simulations beside it (62.2 min for commit eb94b32, dr3_cpu in signoff/pending).
+The figures come from the clean-clone CI run of commit 88164ff (`.ci/run`, empty HOME), unless a row names another run. That run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml and SIGNOFF OPEN for signoff/tutsen.toml, where every failure stands on the pending list, and its three planted faults each failed their row. It gave the same transistor figures as the run of commit eb94b32 before it. It took 88.1 min of wall time on 8 cores with up to four other simulations beside it (62.2 min for commit eb94b32, dr3_cpu in signoff/pending). The clean-clone CI run of commit 5d0fb32, which changed only documents and the pending list, ended the same way in 76.8 min.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|

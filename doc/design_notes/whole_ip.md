@@ -141,3 +141,21 @@ The settings in the table below were run on sample 2. None of them is taken, bec
 | cshunt 10 fF | sample 2 passed 31.50 us, vout moved by 3.0 mV at 20 us; the nominal run was not finished |
 
 With maxord = 1 ngspice named a node of the clk_dem level shifter instead of Q2.
+
+## 18. Where the NaN starts
+
+The OSDI models were watched during the failing steps through a preload library that wraps each model's eval and reports node voltages above 4.2 V and non-finite results (a diagnostic library that is not kept in the project). In both fast_hot cases the last accepted time point is the start of a clk_dem rising edge (31.500 us in sample 2), and the next attempt is a single 5 ns step to the end of the source's ramp. The 0.1 step cut that ngspice normally applies after a breakpoint is not taken there. A stand-alone deck of the clock path (harness source, both kit buffers, level_up and the comparator's clock gate, with and without the controller in d_cosim) ran 400 edges at fast_hot without a stop, and there the first step after each edge start was below 10 ps.
+
+In the 5 ns step Newton overshoots stage by stage down the clock chain, as the following table shows for sample 2 (iterations counted from the start of the step).
+
+| Iteration | Node | Value |
+|---|---|---|
+| 4 | harness clk_dem buffer, internal node | -4.58 V |
+| 5 | IP clk_dem buffer, internal node | -5.95 V |
+| 7 | level_up inb (clk_dem) | -8.40 V |
+| 18 | comparator a, fa13 | 16.5 V, 10.3 V |
+| 24 | comparator a, dem | -49.6 V, +35.3 V |
+
+At iteration 54 the iterate had reached megavolts, and PSP103 returned NaN (first in xlsel_b7.xmn1 for sample 2, xcmp.xkp2 for the nominal run). Every retry with a shorter step starts from that iterate, and the OSDI models read it directly, so the step collapses to 6.25e-20 s. No node floats before the edge, and no device is at an unusual bias. The PSP models only fail once the solver has left the physical range.
+
+Writing the clk_dem edges as a PWL in 0.5 ns segments did not help. Sample 2 then ran to 61.50 us and stopped the same way, again with one 5 ns step from the edge start, which skipped the PWL's corners as well. The nominal fast_hot search (`signoff sim signoff/tutsen.toml search --corner fast_hot --samples 0` on a copy of the tree) ran to its end with it (2041 s of CPU, code 001, 0.29 C of error at 125 C), so the change moves the stops but does not remove them. Why ngspice leaves these particular edges with a full-ramp step was not found. A temporary breakpoint from the XSPICE devices that lands on the source's corner is suspected but not shown.
