@@ -19,6 +19,7 @@ module tutsen_model;
     localparam real DEM_PERIOD       = 1000.0;           // ns
     localparam real PHASE_PERIOD     = 4000.0;
     localparam real CLOCK_START      = 500.0;
+    localparam real PHASE_DELAY      = 10.0;
     localparam real ENABLE_TIME      = 1000.0;
     localparam real READY_DELAY      = 20000.0;           // core start and ready, est.
     localparam real TIMEOUT          = 400000.0;
@@ -116,8 +117,10 @@ module tutsen_model;
         end
     end
 
+    // clk_phase rises 10 ns after a clk_dem rising edge, as at the IP, so the
+    // controller never sees the two edges in one time step
     initial begin
-        #(CLOCK_START);
+        #(CLOCK_START + PHASE_DELAY);
         forever begin
             clk_phase = 1'b1;
             #(PHASE_PERIOD / 2);

@@ -97,3 +97,6 @@ The OpenROAD flow, slack at the slow and fast corners, and the whole-IP d_cosim 
 
 ## Comparator enabled with no pair on its tails
 cmp_en first rose at the end of reset, while no pair was on the A or B bus. The start-up bench with stand-in tails showed that unloaded tails rise to vdda and forward-bias the parked pairs' wells, which pushed vg to 1.23 V and the core current to 9.7 uA. cmp_en now follows the search state, so it rises with the first load of the buses and falls when they are cleared (`make logic-bench`, every case passes).
+
+## Logic bench ended in $fatal on a failed case
+The logic bench stopped with $fatal when a case failed, so it exited non-zero and signoff read the run as one that gave no value. The planted fault with the transition XOR inverted was therefore reported as a crash, which the faults check does not count as a catch. The bench now prints failures and ends with $finish and a zero exit, and only a bench that can't compile or run exits non-zero. In the clean-clone CI run of commit 88164ff the planted fault gave failures = 10 and failed logic_bench.

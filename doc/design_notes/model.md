@@ -55,7 +55,7 @@ The table lists the figures of `signoff sim signoff/tutsen.toml model --corner C
 | slow_cold | -0.015% | 1.02604 | 0.99727 | 1 | 0.7704878 V | 0.7705871 V | -0.037 C | 249 s |
 | fast_hot | +0.044% | 1.02549 | 0.99914 | 1 | 0.7715153 V | 0.7716288 V | -0.042 C | 232 s |
 
-error_c is therefore 0.041, 0.037 and 0.042 C against the 0.3 C of the specification. The comparator deck takes 135 to 148 s of each run, the whole-IP read 65 to 77 s and the four other block decks 24 to 33 s together. The force read at fast_hot runs to its end, although the full search at fast_hot stops with "timestep too small" (whole-IP design notes, Section 16).
+error_c is therefore 0.041, 0.037 and 0.042 C against the 0.3 C of the specification. The same figures came from the clean-clone CI run of commit 88164ff. In those runs the model's clk_phase rose in the same time step as clk_dem, where the IP and the logic benches delay it by 10 ns, so the controller's sampling of clk_phase in the model hung on the simulator's event order. The model now delays clk_phase by 10 ns, and `make model` at typical gave the same 0.0405 C afterwards. The comparator deck takes 135 to 148 s of each run, the whole-IP read 65 to 77 s and the four other block decks 24 to 33 s together. The force read at fast_hot runs to its end, although the full search at fast_hot stops with "timestep too small" (whole-IP design notes, Section 16).
 
 ΔVbe agrees within 0.8 uV (0.0014%), so the model's 0.1 mV (0.014%) below the transistors lies in the output chain. Its source was not isolated. Without mismatch the eight pairs differ by less than 1e-7 %, far below the threshold, so every decision falls the same way and the search keeps code 1 at each corner, as the transistor search does at typical.
 
