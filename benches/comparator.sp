@@ -21,10 +21,12 @@ comparator decision bench on the corner's PTAT current, bank pairs 0 and 1, real
 .param step_pct       = 0.2
 .param duty           = 0.5
 .param window_skew_ns = 0
+.param probe_pct      = 0.05
 
 * 3 sigma of the load mirror pair, Vth only, 7 mV·um per device
 .csparam load_3sigma = {3 * 7e-3 * sqrt(2) / sqrt(load_w * load_l)}
 .csparam step_pct    = {step_pct}
+.csparam probe_pct   = {probe_pct}
 
 * ---------------------------------------------------------------------------
 * Supplies and static lines
@@ -97,9 +99,14 @@ Cwsl  sl    0 40f
 Cwsr  sr    0 40f
 Cwvpt vpt   0 60f
 
-* Current into xb raises e_A. The step lands at 4.9 us, inside the reset
-* between the two decisions. Its levels are set from the core current.
-Iinj 0 xb pulse(0 0 4.9u 20n 20n 10u 20u)
+* Current into xb raises e_A. Iinj carries the first window's level from
+* 0.2 us, after the operating point, and Iinj2 takes over at 4.9 us, inside
+* the reset between the two decisions. The levels are set from the core
+* current. Both start at zero, so every transient starts from the same
+* operating point as the first, which converged at fast_hot where one with
+* the injection already on did not.
+Iinj  0 xb pulse(0 0 0.2u 20n 20n 4.68u 20u)
+Iinj2 0 xb pulse(0 0 4.9u 20n 20n 10u 20u)
 
 * ---------------------------------------------------------------------------
 * Logic drive through buffers and shifters
@@ -160,10 +167,11 @@ Ccmp_l cmp   0 5f
 .nodeset v(cmp_en_h)={vdd} v(cmp_en_hb)=0 v(rev_h)=0 v(rev_hb)={vdd} v(cmp_h)=0 v(cmp)=0
 .nodeset v(xdut.a)=0 v(xdut.b)=0 v(xdut.a_bar)={vdd} v(xdut.b_bar)={vdd}
 .nodeset v(xdut.a_m)=0 v(xdut.b_m)=0 v(xdut.q)=0 v(xdut.qb)={vdd}
+.nodeset v(xdut.d)=0 v(xdut.d_bar)={vdd} v(xdut.d_m)=0 v(xdut.d_mb)={vdd}
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(sc) v(cmp) v(xdut.integ) v(xdut.dem) v(xdut.ck) v(xdut.rst) i(vsl) i(vsr) i(vxa) i(vxb)
+save v(vdda) v(vddd) v(sc) v(cmp) v(xdut.integ) v(xdut.dem) v(xdut.strobe) v(xdut.rst) v(xdut.held) v(xdut.ref) i(vsl) i(vsr) i(vxa) i(vxb)
 
 * ---------------------------------------------------------------------------
 * Core current of the corner
@@ -190,17 +198,21 @@ set skew = 0
 * Four cases: +0.2% then -0.2% of I, load mirror +3 then -3 sigma
 * ---------------------------------------------------------------------------
 
+* Each window's decision is read 50 ns before the clk_dem rising edge one
+* period after the window's last strobe, where the controller takes it
+* (LTCH1 after the P1 to P2 boundary, LTCH2 after the P2 to P3 boundary).
 foreach sign 1 -1
   let offset = $sign * load_3sigma
   alter n.xdut.xml1.nsg13_hv_nmos delvto=$&offset
   let inj_first = $unit_i * step_pct / 100
   let inj_second = -inj_first
-  alter @iinj[pulse] = [ $&inj_first $&inj_second 4.9u 20n 20n 10u 20u ]
-  tran 2n 9.1u 0 5n
+  alter @iinj[pulse] = [ 0 $&inj_first 0.2u 20n 20n 4.68u 20u ]
+  alter @iinj2[pulse] = [ 0 $&inj_second 4.9u 20n 20n 10u 20u ]
+  tran 2n 9.5u 0 5n
 
   meas tran vddd_level find v(vddd) at=0.2u
-  meas tran first find v(cmp) at=5.2u
-  meas tran second find v(cmp) at=9.05u
+  meas tran first find v(cmp) at=5.45u
+  meas tran second find v(cmp) at=9.45u
   if first > vddd_level / 2
     let count = $correct + 1
     set correct = "$&count"
@@ -214,9 +226,10 @@ foreach sign 1 -1
   let half = vdda_level / 2
   meas tran release_1 when v(xdut.rst)=$&half fall=1 from=2.0u
   meas tran release_2 when v(xdut.rst)=$&half fall=1 from=6.0u
-  meas tran strobe_1 when v(xdut.ck)=$&half rise=1 from=4.3u
-  meas tran strobe_2 when v(xdut.ck)=$&half rise=1 from=8.3u
-  meas tran dem_1 when v(xdut.dem)=$&half rise=1 from=3.3u
+  meas tran strobe_1 when v(xdut.strobe)=$&half rise=1 from=4.0u
+  meas tran strobe_2 when v(xdut.strobe)=$&half rise=1 from=8.0u
+  meas tran dem_up when v(xdut.dem)=$&half rise=1 from=2.0u
+  meas tran dem_down when v(xdut.dem)=$&half fall=1 from=3.2u
   let before_1 = release_1 - 2n
   let before_2 = release_2 - 2n
   let end_1 = strobe_1 - 2n
@@ -229,7 +242,8 @@ foreach sign 1 -1
   if case_swing < $swing
     set swing = "$&case_swing"
   end
-  let case_skew = abs(strobe_1 - dem_1 - 1u) * 1e9
+  * time in DEM state 1 less the time in state 0 within the integration
+  let case_skew = abs((dem_down - dem_up) - ((dem_up - release_1) + (strobe_1 - dem_down))) * 1e9
   if case_skew > $skew
     set skew = "$&case_skew"
   end
@@ -240,43 +254,50 @@ end
 * Decision threshold, load mirror nominal
 * ---------------------------------------------------------------------------
 
-* Each run tests two levels, one per decision, and keeps a third of the
-* interval, so three runs narrow 0.4% of I to 0.015%.
+* One run with +probe_pct of I in the first window and -probe_pct in the
+* second. The integrator swing from just before reset release to just
+* before the strobe is linear in the input, s = k (x - t), so the threshold
+* is the zero of the line through both windows, t = -x (s1 + s2) / (s1 - s2).
+* The latch input, held less ref after the strobe, gives a second reading
+* that includes the decision stage.
 alter n.xdut.xml1.nsg13_hv_nmos delvto=0
-let bound = step_pct
-set high = "$&bound"
-let bound = -step_pct
-set low = "$&bound"
-foreach pass 1 2 3
-  let test_1 = ($low) + (($high) - ($low)) / 3
-  let test_2 = ($low) + 2 * (($high) - ($low)) / 3
-  let inj_first = $unit_i * test_1 / 100
-  let inj_second = $unit_i * test_2 / 100
-  alter @iinj[pulse] = [ $&inj_first $&inj_second 4.9u 20n 20n 10u 20u ]
-  tran 2n 9.1u 0 5n
-  meas tran vddd_level find v(vddd) at=0.2u
-  meas tran first find v(cmp) at=5.2u
-  meas tran second find v(cmp) at=9.05u
-  let test_1 = ($low) + (($high) - ($low)) / 3
-  let test_2 = ($low) + 2 * (($high) - ($low)) / 3
-  if first > vddd_level / 2
-    set high = "$&test_1"
-  else
-    if second > vddd_level / 2
-      set low = "$&test_1"
-      set high = "$&test_2"
-    else
-      set low = "$&test_2"
-    end
-  end
-  echo "pass $pass: $&test_1 gives $&first, $&test_2 gives $&second"
-end
+let inj_first = $unit_i * probe_pct / 100
+let inj_second = -inj_first
+alter @iinj[pulse] = [ 0 $&inj_first 0.2u 20n 20n 4.68u 20u ]
+alter @iinj2[pulse] = [ 0 $&inj_second 4.9u 20n 20n 10u 20u ]
+tran 2n 9.5u 0 5n
+meas tran vdda_level find v(vdda) at=0.2u
+let half = vdda_level / 2
+meas tran release_1 when v(xdut.rst)=$&half fall=1 from=2.0u
+meas tran release_2 when v(xdut.rst)=$&half fall=1 from=6.0u
+meas tran strobe_1 when v(xdut.strobe)=$&half rise=1 from=4.0u
+meas tran strobe_2 when v(xdut.strobe)=$&half rise=1 from=8.0u
+let before_1 = release_1 - 2n
+let before_2 = release_2 - 2n
+let end_1 = strobe_1 - 2n
+let end_2 = strobe_2 - 2n
+let after_1 = strobe_1 + 50n
+let after_2 = strobe_2 + 50n
+meas tran level_1 find v(xdut.integ) at=$&before_1
+meas tran level_2 find v(xdut.integ) at=$&before_2
+meas tran final_1 find v(xdut.integ) at=$&end_1
+meas tran final_2 find v(xdut.integ) at=$&end_2
+meas tran held_1 find v(xdut.held) at=$&after_1
+meas tran ref_1 find v(xdut.ref) at=$&after_1
+meas tran held_2 find v(xdut.held) at=$&after_2
+meas tran ref_2 find v(xdut.ref) at=$&after_2
+let s_1 = final_1 - level_1
+let s_2 = final_2 - level_2
+let l_1 = held_1 - ref_1
+let l_2 = held_2 - ref_2
+let threshold_pct = -probe_pct * (s_1 + s_2) / (s_1 - s_2)
+let latch_threshold_pct = -probe_pct * (l_1 + l_2) / (l_1 - l_2)
+let probe_swing_mv = 1e3 * (s_2 - s_1) / 2
 
 let correct = $correct
-let threshold_pct = (($low) + ($high)) / 2
 let swing_mv = $swing
 let skew_ns = $skew
-print correct threshold_pct swing_mv skew_ns
+print correct threshold_pct latch_threshold_pct probe_swing_mv swing_mv skew_ns
 .endc
 
 .end

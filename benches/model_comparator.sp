@@ -3,15 +3,20 @@ model_comparator: comparator decision threshold at the corner, load mirror nomin
 * model_comparator.sp  comparator threshold for the model
 * ---------------------------------------------------------------------------
 
-* Run by scripts/model_bench.py, which puts the corner's header, netlist
-* and the kit's standard cells in front. The circuit is that of
-* comparator.sp, and only its threshold bisection is run.
+* Run by scripts/model_bench.py at the corner, and by
+* scripts/comparator_spread.py over mismatch seeds, each of which puts a
+* header, a netlist and the kit's standard cells in front. The circuit is
+* that of comparator.sp, and only its threshold run is made. With
+* swap_pairs = 1 a second run has pairs 0 and 1 traded between the A and B
+* buses, and the mean of the two runs leaves out their own errors. The
+* script that runs the deck sets swap_pairs.
 
-.param step_pct       = 0.2
 .param duty           = 0.5
 .param window_skew_ns = 0
+.param probe_pct      = 0.05
 
-.csparam step_pct = {step_pct}
+.csparam probe_pct  = {probe_pct}
+.csparam swap_pairs = {swap_pairs}
 
 * ---------------------------------------------------------------------------
 * Supplies and static lines
@@ -60,17 +65,37 @@ XOUT  vdda 0 sc vg vpt output
 Xsw   vdda 0 sl sr cl cr lo hi swap
 Rtiel cl vg 100
 Rtier cr vg 100
-* The zero-volt sources read the boot pair's and pair 0's drain currents
-* without naming bank devices, which the extraction renumbers.
+* The zero-volt sources read the boot pair's and the two pairs' drain
+* currents without naming bank devices, which the extraction renumbers.
 Vsl   sl_bank sl 0
 Vsr   sr_bank sr 0
 Vxa   xa_bank xa 0
 Vxb   xb_bank xb 0
-Xbank vdda 0 sc vg sl_bank sr_bank tail_a tail_b xa_bank xb_bank ya yb
+Vya   ya_bank ya 0
+Vyb   yb_bank yb 0
+Xbank vdda 0 sc vg sl_bank sr_bank tail_a tail_b xa_bank xb_bank ya_bank yb_bank
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo
-+ hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi
-+ lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi
++ a0 a0b a1 a1b lo hi lo hi lo hi lo hi lo hi lo hi
++ b0 b0b b1 b1b lo hi lo hi lo hi lo hi lo hi lo hi
 + bank
+* Selects of pairs 0 and 1, at the level of a level_up output, so that a
+* second run can trade the two pairs between the buses
+Va0  a0_src  0 {vdd}
+Va0b a0b_src 0 0
+Va1  a1_src  0 0
+Va1b a1b_src 0 {vdd}
+Vb0  b0_src  0 0
+Vb0b b0b_src 0 {vdd}
+Vb1  b1_src  0 {vdd}
+Vb1b b1b_src 0 0
+Ra0  a0_src  a0  1k
+Ra0b a0b_src a0b 1k
+Ra1  a1_src  a1  1k
+Ra1b a1b_src a1b 1k
+Rb0  b0_src  b0  1k
+Rb0b b0b_src b0b 1k
+Rb1  b1_src  b1  1k
+Rb1b b1b_src b1b 1k
 XBUF  vdda 0 sc en_h en_hb vpt vout vout buffer
 CADC  vout 0 2p
 
@@ -81,9 +106,14 @@ Cwsl  sl    0 40f
 Cwsr  sr    0 40f
 Cwvpt vpt   0 60f
 
-* Current into xb raises e_A. The step lands at 4.9 us, inside the reset
-* between the two decisions. Its levels are set from the core current.
-Iinj 0 xb pulse(0 0 4.9u 20n 20n 10u 20u)
+* Current into xb raises e_A. Iinj carries the first window's level from
+* 0.2 us, after the operating point, and Iinj2 takes over at 4.9 us, inside
+* the reset between the two decisions. The levels are set from the core
+* current. Both start at zero, so every transient starts from the same
+* operating point as the first, which converged at fast_hot where one with
+* the injection already on did not.
+Iinj  0 xb pulse(0 0 0.2u 20n 20n 4.68u 20u)
+Iinj2 0 xb pulse(0 0 4.9u 20n 20n 10u 20u)
 
 * ---------------------------------------------------------------------------
 * Logic drive through buffers and shifters
@@ -144,55 +174,91 @@ Ccmp_l cmp   0 5f
 .nodeset v(cmp_en_h)={vdd} v(cmp_en_hb)=0 v(rev_h)=0 v(rev_hb)={vdd} v(cmp_h)=0 v(cmp)=0
 .nodeset v(xdut.a)=0 v(xdut.b)=0 v(xdut.a_bar)={vdd} v(xdut.b_bar)={vdd}
 .nodeset v(xdut.a_m)=0 v(xdut.b_m)=0 v(xdut.q)=0 v(xdut.qb)={vdd}
+.nodeset v(xdut.d)=0 v(xdut.d_bar)={vdd} v(xdut.d_m)=0 v(xdut.d_mb)={vdd}
 
 
 .control
 set num_threads=1
-save v(vddd) v(cmp) i(vsl) i(vsr)
-
-* I is the boot pair's device current
-op
-let unit_i = (i(vsl) + i(vsr)) / 2
-set unit_i = "$&unit_i"
+save v(vdda) v(xdut.integ) v(xdut.rst) v(xdut.strobe) i(vsl) i(vsr) i(vxa) i(vxb) i(vya) i(vyb)
 
 * ---------------------------------------------------------------------------
-* Bisection
+* Threshold
 * ---------------------------------------------------------------------------
 
-* Each run tests two levels, one per decision, and keeps a third of the
-* interval, so three runs narrow 0.4% of I to 0.015%. Bounds are kept in
-* shell variables because every tran opens a new plot.
-let bound = step_pct
-set high = "$&bound"
-let bound = -step_pct
-set low = "$&bound"
-foreach pass 1 2 3
-  let test_1 = ($low) + (($high) - ($low)) / 3
-  let test_2 = ($low) + 2 * (($high) - ($low)) / 3
-  let inj_first = $unit_i * test_1 / 100
-  let inj_second = $unit_i * test_2 / 100
-  alter @iinj[pulse] = [ $&inj_first $&inj_second 4.9u 20n 20n 10u 20u ]
-  tran 2n 9.1u 0 5n
-  rusage time
-  meas tran vddd_level find v(vddd) at=0.2u
-  meas tran first find v(cmp) at=5.2u
-  meas tran second find v(cmp) at=9.05u
-  let test_1 = ($low) + (($high) - ($low)) / 3
-  let test_2 = ($low) + 2 * (($high) - ($low)) / 3
-  if first > vddd_level / 2
-    set high = "$&test_1"
-  else
-    if second > vddd_level / 2
-      set low = "$&test_1"
-      set high = "$&test_2"
-    else
-      set low = "$&test_2"
+* I is the boot pair's device current. In the reset that follows the
+* first clock edge with window low, sum_p sits on sum_m as it does while
+* the integrator runs, so a short run without injection gives there the
+* pairs' own share of the input, u = (e_A - e_B) in percent of I, taken
+* from each pair's ratio so that the tails, which DEM trades, drop out. The
+* operating point alone does not: it may find the counter outside reset,
+* with sum_p off sum_m. Each run then injects -u + probe_pct in the first
+* window and -u - probe_pct in the second, so that both swings stay small.
+* The integrator swing from just before reset release to just before the
+* strobe is linear in the input, s = k (x - t), so the threshold is the
+* zero of the line through both windows, taken from the injections'
+* centre -u: t = -probe_pct (s1 + s2) / (s1 - s2). Results are kept in
+* shell variables, because every tran opens a new plot.
+set runs = 1
+if swap_pairs > 0
+  set runs = 2
+end
+set sum = 0
+foreach run 1 2
+  if $run <= $runs
+    if $run = 2
+      alter va0 dc = 0
+      alter va0b dc = $vdda_dc
+      alter va1 dc = $vdda_dc
+      alter va1b dc = 0
+      alter vb0 dc = $vdda_dc
+      alter vb0b dc = 0
+      alter vb1 dc = 0
+      alter vb1b dc = $vdda_dc
     end
+    alter @iinj[pulse] = [ 0 0 0.2u 20n 20n 4.68u 20u ]
+    alter @iinj2[pulse] = [ 0 0 4.9u 20n 20n 10u 20u ]
+    tran 2n 2.0u 0 5n
+    let unit_wave = (i(vsl) + i(vsr)) / 2
+    meas tran unit_i avg unit_wave from=1.2u to=1.9u
+    meas tran i_xa avg i(vxa) from=1.2u to=1.9u
+    meas tran i_xb avg i(vxb) from=1.2u to=1.9u
+    meas tran i_ya avg i(vya) from=1.2u to=1.9u
+    meas tran i_yb avg i(vyb) from=1.2u to=1.9u
+    meas tran vdda_dc find v(vdda) at=1.9u
+    let u_pct = 100 * ((i_xb - i_xa) / i_xa - (i_yb - i_ya) / i_ya) * (i_xa + i_ya) / 2 / unit_i
+    set unit_i = "$&unit_i"
+    set u_pct = "$&u_pct"
+    set vdda_dc = "$&vdda_dc"
+    let inj_first = $unit_i * (probe_pct - $u_pct) / 100
+    let inj_second = $unit_i * (-probe_pct - $u_pct) / 100
+    alter @iinj[pulse] = [ 0 $&inj_first 0.2u 20n 20n 4.68u 20u ]
+    alter @iinj2[pulse] = [ 0 $&inj_second 4.9u 20n 20n 10u 20u ]
+    tran 2n 9.1u 0 5n
+    rusage time
+    meas tran vdda_level find v(vdda) at=0.2u
+    let half = vdda_level / 2
+    meas tran release_1 when v(xdut.rst)=$&half fall=1 from=2.0u
+    meas tran release_2 when v(xdut.rst)=$&half fall=1 from=6.0u
+    meas tran strobe_1 when v(xdut.strobe)=$&half rise=1 from=4.0u
+    meas tran strobe_2 when v(xdut.strobe)=$&half rise=1 from=8.0u
+    let before_1 = release_1 - 2n
+    let before_2 = release_2 - 2n
+    let end_1 = strobe_1 - 2n
+    let end_2 = strobe_2 - 2n
+    meas tran level_1 find v(xdut.integ) at=$&before_1
+    meas tran level_2 find v(xdut.integ) at=$&before_2
+    meas tran final_1 find v(xdut.integ) at=$&end_1
+    meas tran final_2 find v(xdut.integ) at=$&end_2
+    let s_1 = final_1 - level_1
+    let s_2 = final_2 - level_2
+    let run_pct = -probe_pct * (s_1 + s_2) / (s_1 - s_2)
+    let total = $sum + run_pct
+    set sum = "$&total"
+    echo "run $run: pairs $u_pct %, swings $&s_1 $&s_2 V, threshold $&run_pct %"
   end
-  echo "pass $pass: $&test_1 gives $&first, $&test_2 gives $&second"
 end
 
-let threshold_pct = (($low) + ($high)) / 2
+let threshold_pct = $sum / $runs
 print threshold_pct
 .endc
 

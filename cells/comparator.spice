@@ -65,17 +65,28 @@ XMS4 drain1 dem sum_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 * Integrator
 * ---------------------------------------------------------------------------
 
-* The DEM ripple current through XCM moves sum_p by I/gm3, and the strobe
-* sees that step as signal. XM3 runs four times the mirror current at the
-* mirror's density, so sum_p still matches sum_m and the step is a quarter.
-XM3 integ sum_p vss vss sg13_hv_nmos w=15u l=10u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u    ; 4 x load device, sum_p on sum_m
+* Every pair drain on sum_p sees sum_p and every one on sum_m sees sum_m, so
+* a few mV between the two, through the pairs' and the load's output
+* conductance, is an input current that the DEM does not chop: 4.75 mV gave
+* +0.012% of I at typical, and XM3's Vgs at IBIAS3 cannot be matched to the
+* load's at every corner. The reset therefore stores XM3's Vgs on XCAZ with
+* sum_p held on sum_m, and the integrator keeps sum_p there as it runs.
+XM3 integ g3 vss vss sg13_hv_nmos w=15u l=10u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u       ; 4 x load device, gain with XMI3
 XMI3 integ bias vdda vdda sg13_hv_pmos w=32u l=4u ng=1 as=10.9p ad=10.9p ps=64.68u pd=64.68u ; IBIAS3, 8I
+XCAZ sum_p g3 cap_cmim w=26u l=26u                                                           ; 1.0 pF, over XM3's gate, loop gain kept
 XCM sum_p integ cap_cmim w=18u l=18u                                                         ; 0.49 pF, 3 sigma ripple under 0.4 V
-* Reset gates are complementary and sized for equal channel charge (the
-* PMOS has half the overdrive), so their release injections cancel.
-XMZ1 sum_p rst integ vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; minimum, low injection
-XMZ2 sum_p rstb integ vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u     ; cancels the NMOS charge
+* Reset gates are complementary, so their release injections cancel. The
+* charge left on g3 moves sum_p off sum_m by Q / XCAZ, so XMZ2's width sets
+* the balance. It has its own well on integ, which leaves it no body effect
+* and g3 no junction to vdda; with the well on vdda the comparator bench's
+* operating point at fast_hot did not converge.
+XMZ1 g3 rst integ vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u        ; minimum, low injection
+XMZ2 g3 rstb integ integ sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; no body effect, charge of XMZ1
+* sum_p is held on sum_m while the integrator is reset.
+XMZ5 sum_p rst sum_m vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; minimum, low injection
+XMZ6 sum_p rstb sum_m vdda sg13_hv_pmos w=0.8u l=0.4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; cancels the NMOS charge
 Cinteg integ vss 10f   ; wire, est.
+Cg3    g3    vss 5f    ; wire, est.
 
 * ---------------------------------------------------------------------------
 * Decision stage
@@ -137,8 +148,8 @@ XKP1 ckb clk vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XKP2 ckb en vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; logic
 XKN1 ckb clk kn vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; series pair, doubled
 XKN2 kn en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; series pair, doubled
-XKP3 ck ckb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; drives 24 gates
-XKN3 ck ckb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; drives 24 gates
+XKP3 ck ckb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; drives the 12 ck gates of three flip-flops
+XKN3 ck ckb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; drives the 12 ck gates of three flip-flops
 
 * next state, a' = window & !b, b' = window & a
 XNA1 na1 windowb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
@@ -186,26 +197,54 @@ XFB14 b_bar ck fb13 vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.
 XFB15 b_bar ckb fb15 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
 XFB16 fb15 b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
 
+* flip-flop d, b again on the falling edge: d = 1 from the fall in p = 2 to
+* the fall that follows p = 3, so b & d marks the half period after p = 3
+XFD1 b ck d_m vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; logic
+XFD2 b ckb d_m vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; logic
+XFD3 d_mb d_m vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; logic
+XFD4 d_mb d_m vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; logic
+XFD5 fd5 d_mb vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; logic
+XFD6 d_m ck fd5 vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
+XFD7 d_m ckb fd7 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; logic
+XFD8 fd7 d_mb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; logic
+XFD9 d_mb ckb d_bar vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
+XFD10 d_mb ck d_bar vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
+XFD11 d d_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; logic
+XFD12 d d_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; logic
+XFD13 fd13 d vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; logic
+XFD14 d_bar ckb fd13 vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; logic
+XFD15 d_bar ck fd15 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic
+XFD16 fd15 d vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; logic
+
 * DEM state, strobe and reset
-XDP1 dem a vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; drives eight switch gates
-XDN1 dem a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; drives eight switch gates
+* dem is high from the fall in p = 2 to the fall in p = 3, while the masters
+* of a and b hold p = 3. The integration, from the edge that ends p = 1 to
+* the edge that ends p = 3, then spends one period in each DEM state
+* whatever the duty cycle, starts and ends in the same one, and carries one
+* transition each way, so their charges and the ripple step cancel.
+XDP0 dem_n a_mb vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; light load on the masters
+XDP3 dem_n b_m vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; light load on the masters
+XDN0 dem_n a_mb dn0 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; light load on the masters
+XDN3 dn0 b_m vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; light load on the masters
+XDP1 dem dem_n vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; drives eight switch gates
+XDN1 dem dem_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; drives eight switch gates
 XDP2 demb dem vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; drives eight switch gates
 XDN2 demb dem vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; drives eight switch gates
-* The strobe is the first half of p = 0, so the latch fires on the clock
-* edge that ends p = 3. Reset waits for the strobe to end, because the
+* The strobe is d & !b, the first half of the p = 0 that follows p = 3, so
+* the latch fires on the clock edge that ends a window's p = 3 and never
+* while the counter idles. It is decoded from registered states alone, not
+* from ck. Reset is !(b | d): it waits for the strobe to end, because the
 * integrator must hold until the latch has decided.
-XSP1 strobe_b ck vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; logic
-XSP2 strobe_b a_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic
-XSP3 strobe_b b_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic
-XSN1 strobe_b ck sn1 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; series three, tripled
-XSN2 sn1 a_bar sn2 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; series three, tripled
-XSN3 sn2 b_bar vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; series three, tripled
+XSP1 strobe_b d vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; logic
+XSP2 strobe_b b_bar vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic
+XSN1 strobe_b d sn1 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; series pair, doubled
+XSN2 sn1 b_bar vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; series pair, doubled
 XSP4 strobe strobe_b vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the latch
 XSN4 strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the latch
 XRP1 rp1 b vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; series pair, doubled
-XRP2 rst strobe rp1 vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; series pair, doubled
+XRP2 rst d rp1 vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; series pair, doubled
 XRN1 rst b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; logic
-XRN2 rst strobe vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; logic
+XRN2 rst d vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; logic
 XRP3 rstb rst vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; logic
 XRN3 rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; logic
 
@@ -244,12 +283,21 @@ Cw_b_bar     b_bar     vss 2f   ; wire, est.
 Cw_b         b         vss 2f   ; wire, est.
 Cw_fb13      fb13      vss 2f   ; wire, est.
 Cw_fb15      fb15      vss 2f   ; wire, est.
+Cw_d_m       d_m       vss 2f   ; wire, est.
+Cw_d_mb      d_mb      vss 2f   ; wire, est.
+Cw_fd5       fd5       vss 2f   ; wire, est.
+Cw_fd7       fd7       vss 2f   ; wire, est.
+Cw_d_bar     d_bar     vss 2f   ; wire, est.
+Cw_d         d         vss 2f   ; wire, est.
+Cw_fd13      fd13      vss 2f   ; wire, est.
+Cw_fd15      fd15      vss 2f   ; wire, est.
+Cw_dem_n     dem_n     vss 2f   ; wire, est.
+Cw_dn0       dn0       vss 2f   ; wire, est.
 Cw_dem       dem       vss 2f   ; wire, est.
 Cw_demb      demb      vss 2f   ; wire, est.
 Cw_rst       rst       vss 2f   ; wire, est.
 Cw_strobe_b  strobe_b  vss 2f   ; wire, est.
 Cw_sn1       sn1       vss 2f   ; wire, est.
-Cw_sn2       sn2       vss 2f   ; wire, est.
 Cw_strobe    strobe    vss 2f   ; wire, est.
 Cw_rp1       rp1       vss 2f   ; wire, est.
 Cw_rstb      rstb      vss 2f   ; wire, est.

@@ -2,7 +2,7 @@
 tutsen design review
 =====================
 
-The plan was reviewed twice before and during the first design work, each time by reading the requirements and the plan and working concrete cases through it. The first review (DR1 to DR8) was fixed in the plan before any circuit was drawn. The second review (DR9 to DR14) was taken with the first whole-IP build, and each case was checked against the circuit as built. The first landing was then reviewed by reading its netlists, benches and notes, by one clean-clone sign-off run and by short runs of its search deck (DR15 to DR18). The table lists every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic unless a row says otherwise, and each names the run that made it.
+The plan was reviewed twice before and during the first design work, each time by reading the requirements and the plan and working concrete cases through it. The first review (DR1 to DR8) was fixed in the plan before any circuit was drawn. The second review (DR9 to DR14) was taken with the first whole-IP build, and each case was checked against the circuit as built. The first landing was then reviewed by reading its netlists, benches and notes, by one clean-clone sign-off run and by short runs of its search deck (DR15 to DR18). The review of the third landing found DR19 to DR23; this table holds those that have been worked on so far. The table lists every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic unless a row says otherwise, and each names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,13 @@ The plan was reviewed twice before and during the first design work, each time b
      - major
      - The tail and cascode-bias enable switches are gone (vg at vdda cuts those branches), and vg and the tail are held at vdda, vb, vcas, the collectors and the load-mirror node at 0 V while disabled. They stay held after en until a detector sees vg two thresholds below vdda, and cl follows cr until then. The start-up's kick is a fading current of about 5 uA. The comparator's decision-stage supply is held at vss while disabled.
      - Whole-IP turn-on at the three corners: no core node below -50 mV after en (core design notes, Section 4). The search deck still needs a 50 ns step limit, because steps of 100 ns or more stop with "timestep too small" at the start-up's hand-over (whole-IP design notes, Section 10). One search at typical costs 22.7 CPU-min with the extracted core and bank (DR3). The stops of the mismatch samples while the comparator's decision chain crossed mid-rail (whole-IP design notes, Section 15) are gone with the clocked latch, but fast_hot sample 2 still stops on a clk_dem edge at 31.50 us (Section 16).
+   * - DR19
+     - The strobe was ck·!a·!b, so while window was low the latch fired in every clk_dem high half with zero input, and the controller's LTCH2 was loaded after such an idle strobe; the P1 to P2 edge gave a 2.48 V strobe glitch and an rst dip to 0.71 V.
+     - major
+     - A flip-flop d takes b on falling edges; the strobe is d & !b and the reset !(b | d), both from registered states, so the latch fires only on the edge that ends a window's p = 3. model/survivor_bank.sv already decided only on that edge; its comment now says why. The DEM state is !a_m & b_m, so the integration spends half a period, one period and half a period in states 0, 1 and 0 (comparator design notes, Sections 1 and 11).
+     - Comparator bench at every corner (``signoff sim signoff/tutsen.toml comparator --corner CORNER``, extracted bank): 4 correct decisions in every case, read 50 ns before the clk_dem edge one period after each window's strobe, where the controller takes them; in a 9.1 us copy of the bench the first two strobe rising edges are 4.0 us apart, the two windows' strobes, where the landed comparator gave 1.0 us, an idle strobe between them. Not done: the cases with the latch's input pair shifted by plus and minus 3 sigma, and a whole-window read of cmp over the P1 to P3 sequence of the controller itself.
+   * - DR21
+     - winner_distribution needs a threshold below about 0.008% of I; the comparator bench bisected +0.015, +0.015 and +0.044% at typical, slow_cold and fast_hot, each known only to its 0.015% step.
+     - major
+     - The threshold is measured as the zero of the integrator swing between injections of +0.05 and -0.05% of I. It was +0.011% at typical because sum_p sat 4.75 mV above sum_m and the pairs' output conductance turned that into an input current that DEM does not chop; the integrator is now auto-zeroed (XCAZ on XM3's gate, sum_p held on sum_m in reset), and the reset switches' charge balance is set by XMZ2's width and well. comparator_threshold is held to ±0.008%. model_stats draws each bank's threshold from the comparator's own runs over eight kit mismatch seeds at typical (scripts/comparator_spread.py).
+     - comparator_threshold: +0.0006, +0.0005 and +0.0009% at typical, slow_cold and fast_hot (comparator design notes, Section 11). Over mismatch the threshold spreads with sigma 0.0187% (eight seeds, mean +0.0056%), from the load mirror's chopping residual, and winner_distribution misses; it stays in signoff/pending with its attempts (model statistics design notes, Section 6).

@@ -75,8 +75,11 @@ module survivor_bank #(
     // ---------------------------------------------------------------------------
 
     // Twisted-ring counter, p = 0, 1, 2, 3 as (a, b) = 00, 10, 11, 01. The
-    // integrator is in reset while b is low and the latch strobes on the
-    // edge that ends p = 3. The clock stops while en is low.
+    // integrator runs from the edge that ends p = 1 to the edge that ends
+    // p = 3, where the latch strobes; the strobe is decoded from registered
+    // states, so it never fires while the counter idles. The DEM state
+    // changes on the falling edges inside the integration, which the model
+    // leaves out. The clock stops while en is low.
     wire  clk_gated = clk_h & en_h;
     logic count_a   = 1'b0;
     logic count_b   = 1'b0;

@@ -414,6 +414,7 @@ class Statistics:
     sigma: float
     samples: int
     threshold: float
+    threshold_sigma: float
     winners: numpy.ndarray
     winners_zero: numpy.ndarray
 
@@ -429,11 +430,11 @@ def read_statistics(folder, errors):
         chosen = model_stats.read_winners(folder / "winners.txt", len(banks))
     except (ValueError, model_stats.statistics.StatisticsError) as error:
         raise DatasheetError(str(error)) from None
-    match = re.search(r"threshold\s+(-?[0-9.]+)\s*%", (folder / "winners.txt").read_text())
-    if not match:
-        raise DatasheetError(f"{folder / 'winners.txt'} does not name its comparator threshold")
+    # each bank's comparator threshold is its last column
+    thresholds = banks[:, model_stats.BANK_PAIRS]
+    spread = float(numpy.std(thresholds, ddof=1)) if len(thresholds) > 1 else 0.0
     rows = numpy.arange(len(banks))
-    return Statistics(sigma, samples, float(match.group(1)),
+    return Statistics(sigma, samples, float(numpy.mean(thresholds)), spread,
                       numpy.abs(banks[rows, chosen[:, 0]]), numpy.abs(banks[rows, chosen[:, 1]]))
 
 
@@ -541,7 +542,8 @@ def plot_winners(path, stats):
     axes.plot(span, model_stats.rule_cdf(span, stats.sigma), color="black", linewidth=1.5,
               label="bank-sizing rule")
     # every bank would make a large PNG, so the curves are thinned to 400 points
-    for values, label, style in ((stats.winners, f"model, threshold {stats.threshold:g} %", "-"),
+    label_drawn = f"model, thresholds {stats.threshold:.4f} ± {stats.threshold_sigma:.4f} % (1 sigma)"
+    for values, label, style in ((stats.winners, label_drawn, "-"),
                                  (stats.winners_zero, "model, threshold 0", "--")):
         ordered, fraction = empirical_cdf(values)
         keep = numpy.unique(numpy.linspace(0, len(ordered) - 1, 400).astype(int))
@@ -691,7 +693,7 @@ class Renderer:
     def field_stats(self, argument, style):
         stats = self.context["stats"]
         values = {"sigma": stats.sigma, "samples": stats.samples, "banks": len(stats.winners),
-                  "threshold": stats.threshold}
+                  "threshold": stats.threshold, "threshold_sigma": stats.threshold_sigma}
         if argument not in values:
             raise DatasheetError(f"the model statistics have no {argument}")
         return self.number(values[argument], style)
@@ -741,7 +743,8 @@ def captions(context):
         (PLOT_WINNERS, "Winner distribution against the bank-sizing rule",
          f"Empirical distribution of the winner's |e| over {len(stats.winners):,} sampled banks from the real-number "
          f"model (controller RTL with the bank model, make model-stats, {context['text']['stats']}), with the "
-         f"comparator threshold of {stats.threshold:g} % and without it, against the bank-sizing rule "
+         f"comparator threshold that each bank draws from the comparator's mismatch runs (mean {stats.threshold:.4f} %, "
+         f"sigma {stats.threshold_sigma:.4f} %, schematic) and without it, against the bank-sizing rule "
          f"P(r) = 1 - (1 - erf(r/(σ·√2)))^8 with σ = {stats.sigma:.3f} % from {stats.samples} unit pair mismatch "
          f"runs (make pair-mismatch, schematic)."),
     ]

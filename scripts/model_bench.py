@@ -166,7 +166,8 @@ def bench():
     # block runs
     figures = {}
     for name in BLOCK_DECKS:
-        params = {"search_celsius": search_celsius} if name == "bank" else None
+        params = {"bank": {"search_celsius": search_celsius},
+                  "comparator": {"swap_pairs": 0}}.get(name)
         includes = [stdcells] if name == "comparator" else []
         text = deck(ROOT / f"benches/model_{name}.sp", header, netlist, params, includes)
         figures[name] = run_ngspice(folder, f"model_{name}", text, env["kit"])

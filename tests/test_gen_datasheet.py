@@ -147,6 +147,7 @@ def test_statistics_known_answers(case):
     assert stats.sigma == pytest.approx(numpy.sqrt(0.2 / 3), rel=1e-9)
     assert stats.samples == 4
     assert stats.threshold == pytest.approx(0.05)
+    assert stats.threshold_sigma == pytest.approx(0.01)
     assert list(stats.winners) == pytest.approx([0.10, 0.02, 0.07])
     assert list(stats.winners_zero) == pytest.approx([0.05, 0.02, 0.07])
 
@@ -224,7 +225,8 @@ def short_table_row(case):
     lambda case: (case / "run" / "spec" / "values.csv").unlink(),
     lambda case: shutil.rmtree(case / "run" / "spec" / "search"),
     lambda case: (case / "stats" / "winners.txt").unlink(),
-    lambda case: (case / "stats" / "winners.txt").write_text("# bank, chosen pair\n0 3 1\n1 0 0\n2 6 6\n"),
+    lambda case: (case / "stats" / "winners.txt").write_text("# bank, chosen pair\n0 3 1\n1 0 0\n"),
+    lambda case: (case / "stats" / "banks.txt").write_text("0.3 -0.05 0.2 0.1 -0.4 0.25 0.15 -0.35\n"),
     lambda case: (case / "stats" / "pair_errors.txt").write_text("1 0.1\n2 x\n"),
     lambda case: (case / "run" / "spec" / "model" / "typical" / "model" / "model.log").write_text("model_code = 1\n"),
     lambda case: (case / "run" / "spec" / "search" / "typical" / "search_temp_125").unlink(),

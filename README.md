@@ -43,7 +43,7 @@ The figures come from the clean-clone CI run of commit 88164ff (`.ci/run`, empty
 | dr7_code (own) | code 1 | 1 | slow_cold, rotated offsets | extracted bank |
 | comparator_decision | at least 4 of 4 | 4 | every corner | extracted bank |
 | comparator_duty, comparator_skew (own) | at least 4 of 4 | 4 | slow_cold | extracted bank |
-| comparator_threshold (own) | within ±0.05% of I | +0.044% | fast_hot | extracted bank |
+| comparator_threshold (own) | within ±0.008% of I | +0.0009% (typical +0.0006%, slow_cold +0.0005%) | fast_hot | extracted bank; `signoff sim` of the comparator bench at each corner, commit of this row |
 | buffer_phase_margin | at least 55 deg | 63.9 deg | fast_hot | extracted core |
 | buffer_margin_temp (own) | at least 55 deg at -40 and 125 C | 63.9 deg | fast_hot, 125 C | extracted core |
 | core_phase_margin | at least 45 deg | 67.2 deg | slow_cold | extracted core and bank |
@@ -58,7 +58,7 @@ The figures come from the clean-clone CI run of commit 88164ff (`.ci/run`, empty
 | shifter_rest (own) | 1 | 1 | every corner | schematic |
 | logic_bench, logic_reset | 0 | 0 | | RTL |
 | model_agreement | at most 0.3 C | 0.042 C (typical 0.041, slow_cold 0.037) | fast_hot | model against the whole IP forced to the model's code, extracted core and bank |
-| winner_distribution | at least 0.01 | 7.4e-191 | | model, 10,000 banks; pending |
+| winner_distribution | at least 0.01 | 2.8e-11 | | model, 10,000 banks, each bank's threshold from eight comparator mismatch seeds at typical (schematic, sigma 0.019% of I); `make model-stats`; pending |
 | flow_routing | 0 | 0 | | controller routed by OpenROAD-flow-scripts |
 | flow_setup | at least 0 ns | 198.7 ns | slow | routed controller, parasitics extracted by OpenRCX |
 | flow_hold | at least 0 ns | 0.131 ns | fast | routed controller, parasitics extracted by OpenRCX |

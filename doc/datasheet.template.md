@@ -27,9 +27,9 @@ The controller (rtl/controller.sv) takes clk_dem, clk_phase (250 kHz), en, ready
 
 ## 3. Operation
 
-With en high the core starts on the boot pair. The start-up circuit pulls vg low until the core conducts, then raises ready once vdda is also above a threshold that follows the core's own two gate drops. The controller waits until ready has been high for two phase-clock periods, then compares pairs 0 and 1, and each later code against the survivor so far, in cycles of four 4 us phases (P4 load, P1 straight, P2 reversed, P3 decide). Seven comparisons take 112 us. The survivor is then connected to the core, the boot pair is dropped, the comparator is turned off and done is asserted. Every select line is still after done.
+With en high the core starts on the boot pair. The start-up circuit pulls vg low until the core conducts, then raises ready once the core's cascode gate vg has risen above ref, the drop of a 1/70 copy of the core current in 2.4 MOhm of rppd, which shows that the core has the headroom it needs to regulate. The controller waits until ready has been high for two phase-clock periods, then compares pairs 0 and 1, and each later code against the survivor so far, in cycles of four 4 us phases (P4 load, P1 straight, P2 reversed, P3 decide). Seven comparisons take 112 us. The survivor is then connected to the core, the boot pair is dropped, the comparator is turned off and done is asserted. Every select line is still after done.
 
-A pair's mirror error is e = (I_D2 - I_D1)/I_D1. The comparator decides 1 when e_A exceeds e_B (B straight) or -e_B (B reversed), so the XOR of the two decisions is 1 when B has the larger error. Its DEM state is bit 0 of a counter stepped on rising edges of the shifted clock only, so each state lasts one clk_dem period whatever the duty cycle.
+A pair's mirror error is e = (I_D2 - I_D1)/I_D1. The comparator decides 1 when e_A exceeds e_B (B straight) or -e_B (B reversed), so the XOR of the two decisions is 1 when B has the larger error. Each decision integrates the difference current over two clk_dem periods, from a rising edge to the strobe two rising edges later, and the DEM state changes on the two falling edges between them: half a period in one state, one period in the other and half a period in the first again, so each state lasts one clk_dem period whatever the duty cycle. The latch strobes only at the end of a window, and an auto-zeroed integrator holds the two summing nodes together, so the threshold without mismatch is within ±0.001% of I at the three corners (comparator bench by `signoff sim` at each corner, extracted bank, other blocks from their schematics; comparator design notes, Section 11). Over mismatch it spreads with a sigma of about 0.019% of I (eight seeds at typical, schematic).
 
 With force high the controller skips the search and connects force_code, straight or crossed by force_swap. A pair's error is half the change of V(R1) between straight and crossed, divided by nf·kT/q.
 
@@ -82,7 +82,7 @@ The blocks are listed below.
 | core | Q1 one npn13G2, Q2 eight repeated units, R1 two and R2 one rppd segment of 10/258 um, 10/1 um NMOS cascodes biased from the emitter node, PMOS-input error amplifier, 30/30 um cap_cmim |
 | bank | eight unit pairs and a boot pair of 15.5/10 um (155 um2), 8/0.5 um source switches, 1/0.5 um transmission gates |
 | startup | live-core sense from a 60 nA copy of Mr, supply threshold from a Mr-like and a pair-like diode and 2 MOhm of rppd |
-| comparator | 8/4 um tails of 2I, 4/10 um load mirror, both chopped, 15/10 um gain stage on 8I with a 0.49 pF Miller capacitor, auto-zeroed inverter into a clocked regenerative latch, two-flip-flop timing block, off after done |
+| comparator | 8/4 um tails of 2I, 4/10 um load mirror, both chopped, 15/10 um gain stage on 8I with a 0.49 pF Miller capacitor, auto-zeroed through 1.0 pF on its gate with the summing nodes held together in reset, auto-zeroed inverter into a clocked regenerative latch, three-flip-flop timing block with the strobe and reset from registered states, off after done |
 | output | Mr and Mo of eight 160/10 um sg13_hv_pmos in series each, two 16/10 um cascodes on vg, Rout fourteen 10/258 um rppd segments |
 | buffer | 100/10 um PMOS input pair, load and second stage of three 6/10 um NMOS in series (four copies in the second stage), 10 pF cap_cmim and 42 kOhm nulling resistor |
 | level_up | seven devices and a 150 fF cap_cmim, rests deselected without vddd |
