@@ -56,6 +56,13 @@ echo "tread $&tread_s" >> search_meta.txt
 * the start-up hands over, so the step is held at 50 ns.
 tran 10n $&tend_s 0 50n
 rusage time
+* A run that stopped short ends the deck with its failure, so that no force
+* read runs after it.
+let tlast = time[length(time) - 1]
+if tlast < tend_s - 1n
+  echo "search: the main run stopped at $&tlast s, before $&tend_s s"
+  quit 1
+end
 let vr1 = v(xdut.xcore.e2) - v(xdut.xcore.ve)
 let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
 let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
@@ -107,6 +114,11 @@ foreach other -40 27 125
     option temp=$other
     tran 10n $&tread_s 0 50n
     rusage time
+    let tlast = time[length(time) - 1]
+    if tlast < tread_s - 1n
+      echo "search: the read at $other C stopped at $&tlast s, before $&tread_s s"
+      quit 1
+    end
     let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.ve)
     let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
     wrdata search_temp_$other v(vout) vce1 vce2

@@ -159,3 +159,7 @@ In the 5 ns step Newton overshoots stage by stage down the clock chain, as the f
 At iteration 54 the iterate had reached megavolts, and PSP103 returned NaN (first in xlsel_b7.xmn1 for sample 2, xcmp.xkp2 for the nominal run). Every retry with a shorter step starts from that iterate, and the OSDI models read it directly, so the step collapses to 6.25e-20 s. No node floats before the edge, and no device is at an unusual bias. The PSP models only fail once the solver has left the physical range.
 
 Writing the clk_dem edges as a PWL in 0.5 ns segments did not help. Sample 2 then ran to 61.50 us and stopped the same way, again with one 5 ns step from the edge start, which skipped the PWL's corners as well. The nominal fast_hot search (`signoff sim signoff/tutsen.toml search --corner fast_hot --samples 0` on a copy of the tree) ran to its end with it (2041 s of CPU, code 001, 0.29 C of error at 125 C), so the change moves the stops but does not remove them. Why ngspice leaves these particular edges with a full-ramp step was not found. A temporary breakpoint from the XSPICE devices that lands on the source's corner is suspected but not shown.
+
+## 19. A stopped run ends its deck
+
+A search whose main run stopped with "timestep too small" went on with its two force reads, which then started from the stopped plot's state and cost their full time for nothing. The search deck now compares the last time point of the main run and of each force read with its end time, and a run that stopped short prints where it stopped and ends ngspice with exit code 1, so the sign-off records the failure and nothing runs after it. A hand run of the construct on a small RC deck ended with the exit code given; in a run that reaches its end the last time point equals the end time, so the check passes. The comparator work of DR19 and DR21 changed the comparator inside every whole-IP run (comparator design notes, Section 11); `signoff sim signoff/tutsen.toml published --corner typical` on it gave published_code 5, published_order 1 and, with the rotated offsets, code 1.
