@@ -28,22 +28,22 @@ tutsen is a self-calibrating PTAT temperature sensor IP for IHP SG13G2. A Brokaw
 
 The table lists the locked rows and the project's own rows with the figure of the last run that made each. The Brokaw core and the survivor bank are drawn, and every bench simulates them from their extracted layouts (capacitance only, checked by LVS in signoff/core.toml and signoff/bank.toml); every other block is simulated from its schematic. `signoff/pending` lists every row that is not met, with its reason.
 
-The figures come from the clean-clone CI run of commit 88164ff (`.ci/run`, empty HOME), unless a row names another run. That run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml and SIGNOFF OPEN for signoff/tutsen.toml, where every failure stands on the pending list, and its three planted faults each failed their row. It gave the same transistor figures as the run of commit eb94b32 before it. It took 88.1 min of wall time on 8 cores with up to four other simulations beside it (62.2 min for commit eb94b32, dr3_cpu in signoff/pending). The clean-clone CI run of commit 5d0fb32, which changed only documents and the pending list, ended the same way in 76.8 min.
+The figures come from the clean-clone CI run of commit 7f5abc9 (`.ci/run`, empty HOME), unless a row names another run. That run ended SIGNOFF PASS for signoff/bank.toml and signoff/core.toml and SIGNOFF OPEN for signoff/tutsen.toml, where every failure stands on the pending list, and its three planted faults each failed their row. It took 50.8 min of wall time and 329.8 CPU-min on 8 cores, which .ci/run now prints at its end, against the 45 min and 200 CPU-min of the budget (dr3_cpu in signoff/pending).
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
 | function_typical | at most 2.5 C | 0.022 C | typical, no mismatch | extracted core and bank |
-| function_corners | at most 2.5 C | typical 0.022 C, slow_cold 0.74 C, fast_hot stopped at 69.0 us | fast_hot | extracted core and bank; pending |
+| function_corners | at most 2.5 C | 0.74 C (typical 0.022 C, fast_hot 0.29 C) | slow_cold | extracted core and bank |
 | supply_current | at most 120 uA | 44.9 uA | typical | extracted core and bank |
-| output_valid | at most 300 us | 152.1 us typical, 155.6 us slow_cold | fast_hot gave no figure | extracted core and bank; pending |
-| vce_search (own) | at most 1.2 V | 0.406 V | typical | extracted core and bank; pending for fast_hot |
-| temp_error, pair_excess | at most 2.5 C, at most 0.2 pp | 4.1 to 24.6 C, 0 to 0.015 pp over the seven samples that finished | fast_hot samples 1 and 2 stopped | extracted core and bank; pending |
+| output_valid | at most 300 us | 155.6 us (typical 152.1 us, fast_hot 152.9 us) | slow_cold | extracted core and bank |
+| vce_search (own) | at most 1.2 V | 0.428 V | fast_hot | extracted core and bank |
+| temp_error, pair_excess | at most 2.5 C, at most 0.2 pp | 4.2 to 24.6 C, 0 to 0.015 pp over the six samples that finished | fast_hot samples 1 to 3 stopped | extracted core and bank; pending (temp_error out of reach by the locked limits) |
 | published_code | code 5 | 5 | every corner | extracted bank |
 | published_order | winners in order | 1 | every corner | extracted bank |
 | dr7_code (own) | code 1 | 1 | slow_cold, rotated offsets | extracted bank |
 | comparator_decision | at least 4 of 4 | 4 | every corner | extracted bank |
 | comparator_duty, comparator_skew (own) | at least 4 of 4 | 4 | slow_cold | extracted bank |
-| comparator_threshold (own) | within ±0.008% of I | +0.0009% (typical +0.0006%, slow_cold +0.0005%) | fast_hot | extracted bank; `signoff sim` of the comparator bench at each corner, commit of this row |
+| comparator_threshold (own) | within ±0.008% of I | +0.0009% (typical +0.0006%, slow_cold +0.0005%) | fast_hot | extracted bank |
 | buffer_phase_margin | at least 55 deg | 63.9 deg | fast_hot | extracted core |
 | buffer_margin_temp (own) | at least 55 deg at -40 and 125 C | 63.9 deg | fast_hot, 125 C | extracted core |
 | core_phase_margin | at least 45 deg | 67.2 deg | slow_cold | extracted core and bank |
@@ -57,7 +57,7 @@ The figures come from the clean-clone CI run of commit 88164ff (`.ci/run`, empty
 | shifter_delay (own) | at most 200 ns | 17.4 ns | slow_cold | schematic |
 | shifter_rest (own) | 1 | 1 | every corner | schematic |
 | logic_bench, logic_reset | 0 | 0 | | RTL |
-| model_agreement | at most 0.3 C | 0.042 C (typical 0.041, slow_cold 0.037) | fast_hot | model against the whole IP forced to the model's code, extracted core and bank |
+| model_agreement | at most 0.3 C | 0.043 C (typical 0.041, slow_cold 0.037) | fast_hot | model against the whole IP forced to the model's code, extracted core and bank |
 | winner_distribution | at least 0.01 | 2.8e-11 | | model, 10,000 banks, each bank's threshold from eight comparator mismatch seeds at typical (schematic, sigma 0.019% of I); `make model-stats`; pending |
 | flow_routing | 0 | 0 | | controller routed by OpenROAD-flow-scripts |
 | flow_setup | at least 0 ns | 198.7 ns | slow | routed controller, parasitics extracted by OpenRCX |
@@ -82,12 +82,14 @@ The search bench runs the whole IP with the controller in d_cosim: one search at
 
 | Search run | CPU time (ngspice analysis) | Run |
 |---|---|---|
-| typical, main run and two force reads | 22.7 CPU-min (1203 s main run, about 80 s each read, seven runs beside it) | hand sign-off run, extracted core and bank |
-| slow_cold, the same | 23.2 CPU-min | hand sign-off run |
-| ss, 3.0 V, 125 C, the same | 25.1 CPU-min | hand sign-off run |
-| published, one search | 15.5 to 16.4 CPU-min | hand sign-off run |
+| typical, main run (52,967 time points) and two force reads | 21.0 CPU-min | clean-clone CI run of commit 7f5abc9, extracted core and bank |
+| slow_cold, the same | 23.4 CPU-min | the same CI run |
+| fast_hot, the same | 22.3 CPU-min | the same CI run |
+| typical and slow_cold mismatch samples | 20.6 to 21.8 CPU-min | the same CI run |
+| published, one search | 13.9 to 15.8 CPU-min | the same CI run |
+| whole .ci/run | 50.8 min of wall time, 329.8 CPU-min on 8 cores | the same CI run |
 
-A search costs more than twice the 10 CPU-min budget of DR3, because ngspice sets trtol to 1 under XSPICE and each clk_dem edge then costs about 120 time points; every looser setting tried stopped with "timestep too small". In the CI run of commit eb94b32, with the comparator's clocked latch, every typical and slow_cold run and mismatch sample ran to its end, and a search with its reads cost about 26 to 31 CPU-min. The fast_hot run stopped at 69.0 us and its samples 1 and 2 at 129.0 and 31.50 us, so those rows stand in signoff/pending (whole-IP design notes, Section 16). The seven samples that finished chose their pair within 0.015 pp of the bank's best and read 4.1 to 24.6 C of error, which the npn13G2 area draw explains (below).
+A search costs about twice the 10 CPU-min budget of DR3, because ngspice sets trtol to 1 under XSPICE and each clk_dem edge then costs about 120 time points; every looser setting tried stopped with "timestep too small". In the CI run of commit 7f5abc9, with the comparator of DR19 and DR21, every typical, slow_cold and fast_hot search and published run ran to its end, and so did the six typical and slow_cold mismatch samples. The fast_hot samples 1, 2 and 3 stopped at 129.0, 32.0 and 32.0 us and ended their decks there, so temp_error and pair_excess stand in signoff/pending (whole-IP design notes, Section 19). The six samples that finished chose their pair within 0.015 pp of the bank's best and read 4.2 to 24.6 C of error, which the npn13G2 area draw explains (below).
 
 The runs below were made outside CI on the schematic, typical corner, without mismatch unless a row says otherwise. They are not sign-off figures.
 

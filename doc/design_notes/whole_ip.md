@@ -162,4 +162,6 @@ Writing the clk_dem edges as a PWL in 0.5 ns segments did not help. Sample 2 the
 
 ## 19. A stopped run ends its deck
 
-A search whose main run stopped with "timestep too small" went on with its two force reads, which then started from the stopped plot's state and cost their full time for nothing. The search deck now compares the last time point of the main run and of each force read with its end time, and a run that stopped short prints where it stopped and ends ngspice with exit code 1, so the sign-off records the failure and nothing runs after it. A hand run of the construct on a small RC deck ended with the exit code given; in a run that reaches its end the last time point equals the end time, so the check passes. The comparator work of DR19 and DR21 changed the comparator inside every whole-IP run (comparator design notes, Section 11); `signoff sim signoff/tutsen.toml published --corner typical` on it gave published_code 5, published_order 1 and, with the rotated offsets, code 1.
+A search whose main run stopped with "timestep too small" went on with its two force reads, which then started from the stopped plot's state and cost their full time for nothing. The search deck now compares the last time point of the main run and of each force read with its end time, and a run that stopped short prints where it stopped and ends ngspice with exit code 1, so the sign-off records the failure and nothing runs after it. A hand run of the construct on a small RC deck ended with the exit code given; in a run that reaches its end the last time point equals the end time, so the check passes. The comparator work of DR19 and DR21 changed the comparator inside every whole-IP run (comparator design notes, Section 11); `signoff sim signoff/tutsen.toml published --corner typical` on it gave published_code 5, published_order 1 and, with the rotated offsets, code 1, and `signoff sim signoff/tutsen.toml search --corner typical` ran the search and its three mismatch samples to their ends, with function_typical 0.022 C, output_valid 152.1 us, supply_current 44.9 uA, vce_search 0.406 V, a vg step of 36.0 mV at P4, pair_excess 0 pp in each sample and temp_error 4.2 to 24.6 C over the samples (extracted core and bank, other blocks from their schematics).
+
+In the clean-clone CI run of commit 7f5abc9 (extracted core and bank, other blocks from their schematics) the fast_hot search ran to its end for the first time, with code 001, function_corners 0.288 C, output_valid 152.9 us and vce_search 0.428 V, and the fast_hot published run ended on code 5. Its three mismatch samples stopped with timestep too small at 129.0, 32.0 and 32.0 us, each on a clk_dem edge (sample 3 had run to its end with the landed comparator, and sample 2 had stopped at 31.50 us), and each ended its deck there. Every typical and slow_cold run and sample ran to its end. A search with its force reads cost 20.6 to 23.4 CPU-min of ngspice analysis time, with about 53,000 time points in its main run, and .ci/run took 50.8 min of wall time and 329.8 CPU-min on 8 cores.
