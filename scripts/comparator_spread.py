@@ -11,6 +11,7 @@ the sample sigma, in percent of I."""
 
 import argparse
 import concurrent.futures
+import functools
 import math
 import os
 import statistics
@@ -83,8 +84,9 @@ def main(argv=None):
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     seeds = list(range(1, args.seeds + 1))
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            values = list(pool.map(lambda seed: run_seed(args.dir, kit, seed), seeds))
+        # one process per seed, so that each run's CPU time is its own
+        with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            values = list(pool.map(functools.partial(run_seed, args.dir, kit), seeds))
     except (OSError, model_bench.BenchError, ValueError) as error:
         print(f"comparator_spread: {error}", file=sys.stderr)
         return 1
