@@ -4,7 +4,7 @@
 
 ## 1. Description
 
-tutsen is a PTAT temperature sensor for the auxiliary ADC of an SG13G2 transceiver. A Brokaw cell with npn13G2 devices at a 1:8 emitter ratio sets a core current of ΔVbe/R1, about 4 uA per branch at 27 C. The cell's PMOS mirror is chosen at power-up from a bank of eight 15.5/10 um sg13_hv unit pairs by the Survivor strategy ("Achieving Less Than 2% 3-σ Mismatch with Minimum Channel-Length CMOS Devices", Section II). An output mirror of 12,800 um2 per side copies the whole core current into Rout, fourteen rppd segments identical to R1's two, and a two-stage Miller buffer drives the ADC's 2 pF. The IP needs no trim.
+tutsen is a PTAT temperature sensor for the auxiliary ADC of an SG13G2 transceiver. A Brokaw cell with npn13G2 devices at a 1:8 emitter ratio sets a core current of ΔVbe/R1, about 4 uA per branch at 27 C. The cell's PMOS mirror is chosen at power-up from a bank of eight 15.5/10 um sg13_hv unit pairs by the Survivor strategy ("Achieving Less Than 2% 3-σ Mismatch with Minimum Channel-Length CMOS Devices", Section II). An output mirror of 12,800 um2 per side copies the whole core current into Rout, fourteen rppd segments identical to R1's two, and a two-stage Miller buffer drives the ADC's 2 pF. The figures of this datasheet hold with the 2 pF connected to vout. When the ADC connects a discharged sampling capacitor, vout dips and takes time to recover, and the ADC's acquisition time must allow for it. This datasheet does not give that recovery time. The IP needs no trim.
 
 ## 2. Pins
 
@@ -23,7 +23,7 @@ The top level `tutsen` has the pins below. Digital pins are in the 1.2 V domain 
 | cmp | out | latched comparator decision (1.2 V) |
 | vout | out | sensor output into the ADC's 2 pF |
 
-The controller (rtl/controller.sv) takes clk_dem, clk_phase (250 kHz), en, ready, cmp, force, force_code[2:0] and force_swap, and drives the select and control pins, done and code[2:0].
+The controller (rtl/controller.sv) takes clk_dem, clk_phase (250 kHz), en, ready, cmp, force, force_code[2:0] and force_swap, and drives the select and control pins, done and code[2:0]. clk_phase must be clk_dem divided by four, with its edges clear of the falling edges of clk_dem, where it is sampled. A free-running 250 kHz clock can move a phase boundary into a comparison and end the search on the wrong pair.
 
 ## 3. Operation
 
